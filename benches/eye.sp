@@ -1,0 +1,41 @@
+* pulda eye: 40 Gbit/s PRBS7 from a 50 ohm source into the modulator's 50 ohm
+
+.include $ROOT/cells/line_in.sp
+.include $ROOT/cells/line_out.sp
+.include $ROOT/cells/wire_loads.sp
+.include $ROOT/cells/core.sp
+.include $ROOT/cells/amp.sp
+.include $ROOT/benches/prbs7_40g.inc
+.include sg13g2_stdcell.spice
+
+vcc vcc 0 {vdd}
+vcore vdd_core 0 {vdd_core}
+vdrv vdd_drv 0 {vdd_core}
+
+* enabled: bias_en and cascode high, start and clamp low, each from a kit inverter
+vlow low 0 0
+vhigh high 0 {vdd_core}
+xdbias bias_en low vdd_drv 0 sg13g2_inv_1
+xdstart start high vdd_drv 0 sg13g2_inv_1
+xdcascode cascode low vdd_drv 0 sg13g2_inv_1
+xdclamp clamp high vdd_drv 0 sg13g2_inv_1
+
+* 8 ps edges, 0.2 Vpp across the matched input, through the driver's 30 pF DC block
+rsrc prbs drv 50
+cdc drv in 30p
+
+* modulator segment: 50 ohm returned to vcc
+rload out vcc 50
+
+xamp in out vcc vdd_core 0 bias_en start cascode clamp amp
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+tran 0.5p 9.55n 0 1p
+wrdata eye_out.txt v(out)
+listing e > listing.txt
+shell python3 $ROOT/tools/hbt_vce.py listing.txt vce.cir
+source vce.cir
+.endc
+.end

@@ -1,0 +1,63 @@
+* pulda power-down: en low with the clock running, current of every macro rail at the end
+
+.include $ROOT/cells/line_in.sp
+.include $ROOT/cells/line_out.sp
+.include $ROOT/cells/wire_loads.sp
+.include $ROOT/cells/core.sp
+.include $ROOT/cells/amp.sp
+.include $ROOT/cells/pulda.sp
+.include sg13g2_stdcell.spice
+
+vcc vcc 0 {vdd}
+vcore vdd_core 0 {vdd_core}
+vseq vdd_seq 0 {vdd_core}
+vdrv vdd_drv 0 {vdd_core}
+
+* 250 MHz clock, reset released at 5 ns, en held low
+vclk clk_n 0 pulse({vdd_core} 0 1n 50p 50p 1.95n 4n)
+vrst rst_src 0 pwl(0 {vdd_core} 5n {vdd_core} 5.05n 0)
+vhigh high 0 {vdd_core}
+xdclk clk clk_n vdd_drv 0 sg13g2_inv_2
+xdrst rst_n rst_src vdd_drv 0 sg13g2_inv_1
+xden en high vdd_drv 0 sg13g2_inv_1
+
+* quiet driver behind its DC block, modulator load to vcc
+rsrc 0 drv 50
+cdc drv in 30p
+rload out vcc 50
+
+xdut in out vcc vdd_core vdd_seq 0 clk rst_n en ready pulda
+xnext ready_load ready vdd_drv 0 sg13g2_inv_1
+
+* 10 uA into the cascode bases after the current is taken reads their resistance to ground
+ivcas 0 xdut.xamp.xcore.vcas pwl(0 0 410n 0 410.1n 10u)
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+tran 20p 450n
+meas tran i_vcc avg i(vcc) from=300n to=400n
+meas tran i_core avg i(vcore) from=300n to=400n
+meas tran i_seq avg i(vseq) from=300n to=400n
+let ipd_ua = -(i_vcc + i_core + i_seq) * 1e6
+let ivcc_ua = -i_vcc * 1e6
+let icore_ua = -i_core * 1e6
+let iseq_ua = -i_seq * 1e6
+echo ipd_ua = $&ipd_ua
+echo ipd_vcc_ua = $&ivcc_ua
+echo ipd_vdd_core_ua = $&icore_ua
+echo ipd_vdd_seq_ua = $&iseq_ua
+meas tran x1_v find v(xdut.xamp.xcore.xc1.x) at=400n
+meas tran x2_v find v(xdut.xamp.xcore.xc2.x) at=400n
+meas tran x3_v find v(xdut.xamp.xcore.xc3.x) at=400n
+meas tran x4_v find v(xdut.xamp.xcore.xc4.x) at=400n
+meas tran vcas_v find v(xdut.xamp.xcore.vcas) at=400n
+meas tran vb_v find v(xdut.xamp.xcore.vb) at=400n
+meas tran vcas_loaded find v(xdut.xamp.xcore.vcas) at=450n
+let vcas_pd_ohm = (vcas_loaded - vcas_v) / 10u
+echo vcas_pd_ohm = $&vcas_pd_ohm
+listing e > listing.txt
+shell python3 $ROOT/tools/hbt_vce.py listing.txt vce.cir
+source vce.cir
+.endc
+.end

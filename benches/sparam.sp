@@ -1,0 +1,78 @@
+* pulda S-parameters: 50 ohm ports at in and out, the output port returned to vcc like the modulator
+
+.include $ROOT/cells/line_in.sp
+.include $ROOT/cells/line_out.sp
+.include $ROOT/cells/wire_loads.sp
+.include $ROOT/cells/core.sp
+.include $ROOT/cells/amp.sp
+.include sg13g2_stdcell.spice
+
+vcc vcc 0 {vdd}
+vcore vdd_core 0 {vdd_core}
+vdrv vdd_drv 0 {vdd_core}
+
+* enabled: bias_en and cascode high, start and clamp low, each from a kit inverter
+vlow low 0 0
+vhigh high 0 {vdd_core}
+xdbias bias_en low vdd_drv 0 sg13g2_inv_1
+xdstart start high vdd_drv 0 sg13g2_inv_1
+xdcascode cascode low vdd_drv 0 sg13g2_inv_1
+xdclamp clamp high vdd_drv 0 sg13g2_inv_1
+
+* The input port reaches in through a 1 uF block, so that the sweep down to 10 MHz
+* sees the macro alone; the driver's own 30 pF block is in the eye and wake benches.
+vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
+cblock p1 in 1u
+vp2 out 0 dc {vdd} portnum 2 z0 50
+
+xamp in out vcc vdd_core 0 bias_en start cascode clamp amp
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+sp dec 40 10meg 100g
+
+* figures preset to failing values, so that a measure that does not run cannot pass
+let s21_db = db(S_2_1)
+let s11_db = db(S_1_1)
+let s22_db = db(S_2_2)
+let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+let s11_conj = real(S_1_1) - j(imag(S_1_1))
+let mu = (1 - mag(S_1_1)^2) / (mag(S_2_2 - s11_conj*delta) + mag(S_1_2*S_2_1))
+let s21_1g_db = -999
+let bw3db = 0
+let mu_min = -999
+let s11_max_db = 999
+let s22_max_db = 999
+let s21_lf_max = 999
+let s21_lf_min = -999
+
+* meas sp crashes this ngspice; meas ac reads the sp plot
+meas ac s21_1g_db find s21_db at=1e9
+let s21_3db = s21_1g_db - 3
+meas ac bw3db when s21_db=s21_3db fall=1 from=1e9
+meas ac mu_min min mu from=1e8 to=1e11
+meas ac s11_max_db max s11_db from=1e7 to=30e9
+meas ac s22_max_db max s22_db from=1e7 to=30e9
+meas ac s21_lf_max max s21_db from=1e7 to=5e9
+meas ac s21_lf_min min s21_db from=1e7 to=5e9
+let bw3db_ghz = bw3db / 1e9
+let s21_flat_db = s21_lf_max - s21_lf_min
+echo "s21_1g_db = $&s21_1g_db"
+echo "bw3db_ghz = $&bw3db_ghz"
+echo "mu_min = $&mu_min"
+echo "s11_max_db = $&s11_max_db"
+echo "s22_max_db = $&s22_max_db"
+echo "s21_flat_db = $&s21_flat_db"
+
+* active power from both rails, the load's share of vcc included
+tran 10p 3n
+meas tran i_vcc avg i(vcc) from=1n to=3n
+meas tran i_load avg i(vp2) from=1n to=3n
+meas tran i_core avg i(vcore) from=1n to=3n
+meas tran v_vcc avg v(vcc) from=1n to=3n
+meas tran v_core avg v(vdd_core) from=1n to=3n
+let power_mw = -(v_vcc * (i_vcc + i_load) + v_core * i_core) * 1e3
+echo "power_mw = $&power_mw"
+.endc
+.end

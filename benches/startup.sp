@@ -1,0 +1,41 @@
+* pulda start-up: vcc ramped from 0 with the amplifier enabled, gain-cell current at the end
+
+.include $ROOT/cells/line_in.sp
+.include $ROOT/cells/line_out.sp
+.include $ROOT/cells/wire_loads.sp
+.include $ROOT/cells/core.sp
+.include $ROOT/cells/amp.sp
+.include sg13g2_stdcell.spice
+
+vcc vcc 0 pwl(0 0 2u {vdd})
+vcore vdd_core 0 {vdd_core}
+vdrv vdd_drv 0 {vdd_core}
+
+* enabled: bias_en and cascode high, start and clamp low, each from a kit inverter
+vlow low 0 0
+vhigh high 0 {vdd_core}
+xdbias bias_en low vdd_drv 0 sg13g2_inv_1
+xdstart start high vdd_drv 0 sg13g2_inv_1
+xdcascode cascode low vdd_drv 0 sg13g2_inv_1
+xdclamp clamp high vdd_drv 0 sg13g2_inv_1
+
+rsrc 0 drv 50
+cdc drv in 30p
+
+* modulator segment, with an ammeter
+rload out load 50
+vload vcc load 0
+
+xamp in out vcc vdd_core 0 bias_en start cascode clamp amp
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+tran 1n 3u
+* the cells draw through the load and through the output line's far end
+meas tran iload find i(vload) at=3u
+meas tran iline find l.xamp.xlo.l01#branch at=3u
+let icell_ma = (iload + iline) * 1e3
+echo icell_ma = $&icell_ma
+.endc
+.end

@@ -1,0 +1,48 @@
+* pulda wake-up: en raised after power-down, 1 GHz tone through the driver's DC block
+
+.include $ROOT/cells/line_in.sp
+.include $ROOT/cells/line_out.sp
+.include $ROOT/cells/wire_loads.sp
+.include $ROOT/cells/core.sp
+.include $ROOT/cells/amp.sp
+.include $ROOT/cells/pulda.sp
+.include sg13g2_stdcell.spice
+
+* supplies; the logic drivers have a rail of their own so that they stay out of the macro's current
+vcc vcc 0 {vdd}
+vcore vdd_core 0 {vdd_core}
+vseq vdd_seq 0 {vdd_core}
+vdrv vdd_drv 0 {vdd_core}
+
+* chiplet logic: 250 MHz clock, reset released at 5 ns, en high from 20.3 ns to 100.3 ns,
+* each through a kit inverter
+vclk clk_n 0 pulse({vdd_core} 0 1n 50p 50p 1.95n 4n)
+vrst rst_src 0 pwl(0 {vdd_core} 5n {vdd_core} 5.05n 0)
+ven en_src 0 pwl(0 {vdd_core} 20.3n {vdd_core} 20.35n 0 100.3n 0 100.35n {vdd_core})
+xdclk clk clk_n vdd_drv 0 sg13g2_inv_2
+xdrst rst_n rst_src vdd_drv 0 sg13g2_inv_1
+xden en en_src vdd_drv 0 sg13g2_inv_1
+
+* 1 GHz tone, 0.2 Vpp across the matched input; the DC block starts discharged,
+* as it is after a long power-down
+vtone tone 0 sin(0 0.2 1g)
+rsrc tone drv 50
+cdc drv in 30p
+
+* modulator segment: 50 ohm returned to vcc
+rload out vcc 50
+
+xdut in out vcc vdd_core vdd_seq 0 clk rst_n en ready pulda
+xnext ready_load ready vdd_drv 0 sg13g2_inv_1
+
+* reltol at its default: at 1e-4 the cells stall at zero current as the bias starts
+.options method=gear
+.control
+set num_threads=1
+tran 2p 140n 0 10p
+wrdata wake_out.txt v(out) v(in) v(en) v(ready)
+listing e > listing.txt
+shell python3 $ROOT/tools/hbt_vce.py listing.txt vce.cir
+source vce.cir
+.endc
+.end

@@ -1,0 +1,37 @@
+* pulda gain cell
+
+.subckt gain_cell tap_in tap_out vb vcas vhold on gnd
+
+* input divider, k = 0.71 with Q1's 58 fF input
+xcs tap_in b cap_cmim w=9.7u l=9.7u
+* Rs Cs matches (Rb || Rin) Cin, so the divider holds its ratio down to DC
+xrs tap_in b gnd rppd w=2u l=2.74u b=0
+
+* base bias
+xrb b vb gnd rppd w=1u l=4.68u b=0
+* Rc and Cc lower the base resistance above about 30 MHz. Q1's self-heating
+* takes 0.5 dB off the gain below its 5 ns thermal time constant, and the
+* higher Rb below it restores the divider ratio.
+xrc b bc gnd rppd w=1u l=17.4u b=0
+xcc bc vb cap_cmim w=27u l=27u
+
+* gain transistor, Nx = 8 halves the thermal resistance
+xq1 x b e gnd npn13G2 Nx=8
+* degeneration, 6.3 ohm with the switch
+xre e es gnd rppd w=60u l=0.5u b=0
+* The emitter switch turns the cell on and off with its base left biased, so the bias
+* loop keeps regulating while the cells are off and vterm keeps the input line charged.
+* 3.0 ohm at typical, 2.6 to 4.3 ohm over the corners; the replica carries a copy.
+xmon es on gnd gnd sg13_lv_nmos w=200u l=0.13u ng=20 ad=20p as=24p pd=220u ps=250u m=1
+* While off, the emitter is held at the base level. Left floating, it would be charged
+* through Q1 from the cascode node as the bias comes up and drag that node down.
+xmoff es on vb vb sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+
+* cascode
+xq2 tap_out vcas x gnd npn13G2 Nx=4
+xcas vcas gnd cap_cmim w=25u l=25u
+
+* power-down hold of the cascode node, 200 kohm
+xrhold x vhold gnd rhigh w=0.5u l=67.5u b=0
+
+.ends gain_cell

@@ -1,0 +1,42 @@
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+import wake  # noqa: E402
+from eye import read_columns  # noqa: E402
+
+
+def figures(name):
+    time, values = read_columns(os.path.join(ROOT, "tests", "cases", name))
+    return wake.measure(time, *values.T, 1e9)
+
+
+def test_known_settling():
+    result = figures("wake_settles.dat")
+    assert result["wake_ns"] == pytest.approx(26.65, abs=1.0)
+    assert result["ready_ns"] == pytest.approx(30.0, abs=0.1)
+    # 0.6 Vpp out of 0.2 Vpp is 9.54 dB, less the 0.27 dB still missing at ready
+    assert result["tone_gain_db"] == pytest.approx(9.27, abs=0.1)
+
+
+def test_dip_after_ready_sets_both_figures():
+    result = figures("wake_dip.dat")
+    assert result["wake_ns"] == pytest.approx(47.0, abs=1.0)
+    assert result["tone_gain_db"] == pytest.approx(9.54 - 2.0, abs=0.1)
+
+
+def test_ready_missing_fails():
+    with pytest.raises(wake.WakeError, match="ready never asserts"):
+        figures("wake_no_ready.dat")
+
+
+def test_missing_signal_fails():
+    assert wake.main([os.path.join(ROOT, "tests", "cases", "wake_three_signals.dat")]) == 1
+
+
+def test_garbled_record_fails():
+    assert wake.main([os.path.join(ROOT, "tests", "cases", "eye_garbled.dat")]) == 1
