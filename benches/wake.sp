@@ -35,8 +35,9 @@ rload out vcc 50
 xdut in out vcc vdd_core vdd_seq 0 clk rst_n en ready pulda
 xnext ready_load ready vdd_drv 0 sg13g2_inv_1
 
-* reltol at its default: at 1e-4 the cells stall at zero current as the bias starts
-.options method=gear
+* reltol at its default and a 1 Tohm shunt on every node: without them the HBTs, which
+* start from zero current with self-heating, stop the run with a timestep too small
+.options method=gear rshunt=1e12
 .control
 set num_threads=1
 tran 2p 140n 0 10p

@@ -16,7 +16,11 @@ xmser d8 en_hv c8 gnd sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u p
 xrstart en_hv s gnd rhigh w=0.5u l=66u b=0                             ; 200 kohm, only drawn while enabled
 xmstart g s b gnd sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 xmkill s b gnd gnd sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u m=1
-xmpulse g start_hv b gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+* The 5 kohm limits the pulse to about one branch current, so it brings the mirror to its
+* working level instead of overdriving it; overdriven, the sinks pulled vcasr down and the
+* replica's cascode saw 1.6 V.
+xmpulse g start_hv sp gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+xrpulse sp b gnd rppd w=0.5u l=9.5u b=0
 
 * core power-down
 xmgoff g en_hv vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
@@ -32,15 +36,15 @@ xmngoff ng en_hv_n gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.
 * about one VBE plus 0.1 V. The cells' vcas rail joins it through a switch in the
 * power-down block. The header lets go of vcasr in power-down.
 xmvhead hv en_hv_n vcc vcc sg13_hv_pmos w=600u l=0.5u ng=30 ad=102p as=102p pd=620u ps=620u m=1
-xrvcas hv vcasr gnd rppd w=4u l=4.1u b=0
+xrvcas hv vcasr gnd rppd w=4u l=3.2u b=0
 xmnv vcasr ng gnd gnd sg13_hv_nmos w=15u l=1u ng=1 ad=5.1p as=5.1p pd=30.7u ps=30.7u m=10
 xcvcas vcasr gnd cap_cmim w=82u l=82u                                 ; 10 pF, so joining the cells' 4 pF rail drops it little
 
 * cascoded replica of the gain cell at a quarter scale, 1.1 mA
-* Re and the emitter switch at a quarter of the cell's width and Rb as four of the cell's
+* Re, Rs and the emitter switch at a quarter of the cell's width and Rb as four of the cell's
 * in series, so each is four times the cell's with its contacts. The switch's gate sits
-* at the cells' own on level, vdd_core. The cell's Rs carries no DC and has no copy
-* here, which also keeps vterm and the RF dumped into it out of this loop.
+* at the cells' own on level, vdd_core. Rs returns to vterm as in the cells, so the loop
+* also holds vterm down at low frequency.
 xmpr n g vcc vcc sg13_hv_pmos w=16u l=0.5u ng=1 ad=5.4p as=5.4p pd=32.7u ps=32.7u m=13
 xq2r n vcasr xr gnd npn13G2 Nx=1
 xq1r xr br er gnd npn13G2 Nx=2
@@ -50,25 +54,26 @@ xrbr1 vb br1 gnd rppd w=1u l=4.68u b=0
 xrbr2 br1 br2 gnd rppd w=1u l=4.68u b=0
 xrbr3 br2 br3 gnd rppd w=1u l=4.68u b=0
 xrbr4 br3 br gnd rppd w=1u l=4.68u b=0
+xrsr vterm br gnd rppd w=0.5u l=2.74u b=0
 xccomp n br cap_cmim w=32u l=32u                                       ; 1.5 pF Miller compensation
 
 * beta helper onto vb
-xqh vlow n vb gnd npn13G2 Nx=1
-xrvbr vb gnd gnd rppd w=2u l=13.6u b=0                                ; 0.5 mA, same density as the vterm follower
+* 3 mA, at the vterm follower's density so that vterm and vb sit at one level; both return
+* signal current from the cells and the input termination, and their 9 ohm sets how flat
+* the gain stays below 1 GHz.
+xqh vlow n vb gnd npn13G2 Nx=5
+xrvbr vb gnd gnd rppd w=8u l=9.1u b=0                                 ; 300 ohm
 xcvbr vb gnd cap_cmim w=58u l=58u                                     ; 5 pF, the cells' base return
 
 * vterm follower, 3 mA
-* The base resistor drops the same as the cells' base current in Rb, so vterm lands on the
-* base level: 5/3 of the cell's Rb for 3/5 of its current.
-xrtb n nt gnd rppd w=0.6u l=4.68u b=0
-xqt vlow nt vterm gnd npn13G2 Nx=5
+xqt vlow n vterm gnd npn13G2 Nx=5
 xrte vterm gnd gnd rppd w=8u l=9.1u b=0                               ; 300 ohm
 xcvterm vterm gnd cap_cmim w=58u l=58u                                ; 5 pF, the RF return of the input termination
 
 * lowered collector rail for the helper and the follower
 xmlhead hl en_hv_n vcc vcc sg13_hv_pmos w=200u l=0.5u ng=10 ad=34p as=34p pd=208u ps=208u m=1
-xrlow hl vlow gnd rppd w=8u l=6u b=0                                   ; 200 ohm
+xrlow hl vlow gnd rppd w=8u l=4.5u b=0                                 ; 150 ohm
 xmlowoff vlow en_hv_n gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-xcvlow vlow gnd cap_cmim w=82u l=82u
+xcvlow vlow gnd cap_cmim w=45u l=45u                                   ; 3 pF, small so the rail comes up fast at wake-up
 
 .ends bias

@@ -19,6 +19,7 @@ def test_known_settling():
     result = figures("wake_settles.dat")
     assert result["wake_ns"] == pytest.approx(26.65, abs=1.0)
     assert result["ready_ns"] == pytest.approx(30.0, abs=0.1)
+    assert result["ready_margin_ns"] == pytest.approx(30.0 - 26.65, abs=1.0)
     # 0.6 Vpp out of 0.2 Vpp is 9.54 dB, less the 0.27 dB still missing at ready
     assert result["tone_gain_db"] == pytest.approx(9.27, abs=0.1)
 
@@ -26,6 +27,8 @@ def test_known_settling():
 def test_dip_after_ready_sets_both_figures():
     result = figures("wake_dip.dat")
     assert result["wake_ns"] == pytest.approx(47.0, abs=1.0)
+    # the dip after ready leaves ready 17 ns ahead of the gain
+    assert result["ready_margin_ns"] == pytest.approx(30.0 - 47.0, abs=1.0)
     assert result["tone_gain_db"] == pytest.approx(9.54 - 2.0, abs=0.1)
 
 

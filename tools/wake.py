@@ -78,6 +78,7 @@ def measure(time, out, inp, en, ready, tone):
     return {
         "wake_ns": wake * 1e9,
         "ready_ns": (t_ready - t_en) * 1e9,
+        "ready_margin_ns": (t_ready - t_en - wake) * 1e9,
         "tone_gain_db": gain,
     }
 
