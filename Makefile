@@ -1,11 +1,11 @@
 # pulda: make typ runs every bench at typical; make test runs the project's own tests.
 
 CONFIG := signoff/pulda.toml
-BENCHES := sparam eye wake pd startup
-CORNERS := ss_cold ss_hot ff_cold ff_hot
+BENCHES := sparam eye wake pd startup loop
+CORNERS := ss_cold,ss_hot,ff_cold,ff_hot
 PYTHON ?= python3
 
-.PHONY: all typ corners mc test rtl clean
+.PHONY: all typ corners mc test rtl plots clean
 
 all: typ
 
@@ -16,21 +16,16 @@ build/rtl/seq: rtl/seq.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 typ: rtl
-	@for bench in $(BENCHES); do \
-		echo "== $$bench at tt"; \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/typ
 
 corners: rtl
-	@for corner in $(CORNERS); do \
-		for bench in $(BENCHES); do \
-			echo "== $$bench at $$corner"; \
-			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
-		done; \
-	done
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 --out build/corners
 
 mc: rtl
-	signoff sim $(CONFIG) sparam --corner tt --samples 20
+	signoff sim $(CONFIG) sparam --corner tt --samples 20 --out build/mc
+
+plots:
+	$(PYTHON) doc/plots.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -64,6 +64,7 @@ echo "mu_min = $&mu_min"
 echo "s11_max_db = $&s11_max_db"
 echo "s22_max_db = $&s22_max_db"
 echo "s21_flat_db = $&s21_flat_db"
+wrdata sparam_out.txt s21_db s11_db s22_db mu
 
 * active power from both rails, the load's share of vcc included
 tran 10p 3n

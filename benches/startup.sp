@@ -37,5 +37,8 @@ meas tran iload find i(vload) at=3u
 meas tran iline find l.xamp.xlo.l01#branch at=3u
 let icell_ma = (iload + iline) * 1e3
 echo icell_ma = $&icell_ma
+listing e > listing.txt
+shell python3 $ROOT/tools/hbt_vce.py listing.txt vce.cir
+source vce.cir
 .endc
 .end

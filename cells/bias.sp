@@ -58,22 +58,66 @@ xrsr vterm br gnd rppd w=0.5u l=2.74u b=0
 xccomp n br cap_cmim w=32u l=32u                                       ; 1.5 pF Miller compensation
 
 * beta helper onto vb
-* 3 mA, at the vterm follower's density so that vterm and vb sit at one level; both return
-* signal current from the cells and the input termination, and their 9 ohm sets how flat
-* the gain stays below 1 GHz.
+* 3 mA. The vterm buffer's follower runs at this density, so that vterm and vb sit at one
+* level. vb returns the cells' signal current, and its 9 ohm sets how flat the gain stays
+* below 1 GHz.
 xqh vlow n vb gnd npn13G2 Nx=5
 xrvbr vb gnd gnd rppd w=8u l=9.1u b=0                                 ; 300 ohm
 xcvbr vb gnd cap_cmim w=58u l=58u                                     ; 5 pF, the cells' base return
 
-* vterm follower, 3 mA
-xqt vlow n vterm gnd npn13G2 Nx=5
-xrte vterm gnd gnd rppd w=8u l=9.1u b=0                               ; 300 ohm
-xcvterm vterm gnd cap_cmim w=58u l=58u                                ; 5 pF, the RF return of the input termination
+* vterm buffer
+* A plain follower leaves about 15 ohm in series with the input termination, enough to
+* lift the gain by 1.6 dB between 50 MHz and 2 GHz. Here xqt runs at a fixed current and
+* the shunt xqts takes up whatever the line pushes into vterm, which keeps vterm near
+* 1 ohm up to 1 GHz. Above that it turns inductive, 1 to 4 ohm at 5 GHz over the corners.
 
-* lowered collector rail for the helper and the follower
+* follower current, a scaled copy of the helper's vb / 300 ohm
+xqtr trefc n trefe gnd npn13G2 Nx=1
+xrtr trefe gnd gnd rppd w=1u l=19.5u b=0                              ; 5.1 kohm, 0.18 mA
+* The switch opens in power-down. The diode holds the collector within one VBE of the
+* emitter, in power-down and while n is still low at wake-up, when the switch would
+* otherwise pass about 1.7 V.
+xmtrsw tgate en_hv trefc gnd sg13_hv_nmos w=60u l=0.5u ng=4 ad=11p as=14p pd=68u ps=82u m=1
+xqtrd trefc trefc trefe gnd npn13G2 Nx=1
+xmtref tgate tgate vcc vcc sg13_hv_pmos w=16u l=0.5u ng=1 ad=5.4p as=5.4p pd=32.7u ps=32.7u m=2
+xctgate tgate vcc cap_cmim w=18u l=18u                                ; 0.5 pF
+xmtsrc tcol tgate vcc vcc sg13_hv_pmos w=576u l=0.5u ng=36 ad=98p as=98p pd=612u ps=612u m=1   ; 3.3 mA
+
+* follower and shunt loop
+xqt tcol n vterm gnd npn13G2 Nx=5                                     ; 3 mA, at the helper's density
+* The divider puts the collector 1.7 VBE up, about 0.5 V over vterm. The capacitor
+* bypasses it above a few hundred MHz.
+xrtls tcol tbase gnd rppd w=1u l=8u b=0
+xctls tcol tbase cap_cmim w=18u l=18u                                 ; 0.5 pF
+xrtbot tbase gnd gnd rppd w=1u l=11u b=0
+xqts vterm tbase gnd gnd npn13G2 Nx=8
+* The clamp keeps xqt under one VBE while vterm is still low at wake-up, and lets the
+* mirror charge vterm.
+xqtd tcol tcol vterm gnd npn13G2 Nx=1
+* The small follower from vlow helps charge vterm and the driver's DC block at wake-up,
+* while the mirror is still short of current. Without it br lags, and the replica's xq1r
+* reaches 1.45 V at ff_cold. In use the shunt takes up its 0.6 mA.
+xqta vlow n vterm gnd npn13G2 Nx=1
+* No decoupling capacitor on vterm: against the loop's inductive output it would resonate
+* near 5 GHz.
+
+* buffer power-down
+* The mirror is shut from en_hv, which falls well before en_hv_n has risen. A mirror still
+* running at that point drives the shunt, which pulls vterm, and through the replica's
+* Miller capacitor n and vb, down while vlow is still up.
+xmtgoff tgate en_hv vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+xmtcoff tcol en_hv_n gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+xmtoff vterm en_hv_n gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+
+* lowered collector rail for the helper and the wake-up follower
 xmlhead hl en_hv_n vcc vcc sg13_hv_pmos w=200u l=0.5u ng=10 ad=34p as=34p pd=208u ps=208u m=1
-xrlow hl vlow gnd rppd w=8u l=4.5u b=0                                 ; 150 ohm
+xrlow hl vlow gnd rppd w=8u l=8.8u b=0                                 ; 320 ohm
 xmlowoff vlow en_hv_n gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 xcvlow vlow gnd cap_cmim w=45u l=45u                                   ; 3 pF, small so the rail comes up fast at wake-up
+* The clamp holds xqh near one VBE whenever it stops drawing with the header still on,
+* as at power-down entry, when vlow would rise towards vcc and vb falls. It returns to
+* vterm rather than vb: its leakage at 100 C (about 0.1 mA) would otherwise take over
+* part of the helper's current and move vb off vterm.
+xqlc vlow vlow vterm gnd npn13G2 Nx=1
 
 .ends bias

@@ -36,3 +36,12 @@ def test_listing_without_hbt_fails(tmp_path):
     listing.write_text("   194 : vcc vcc 0 2.5\n")
     assert hbt_vce.main(["hbt_vce.py", str(listing), str(tmp_path / "out.cir")]) == 1
     assert not (tmp_path / "out.cir").exists()
+
+
+def test_listing_cut_short_fails(tmp_path):
+    with open(LISTING) as handle:
+        lines = handle.read().splitlines()
+    # drop the last HBT's instance line but keep its model, as a cut listing would
+    listing = tmp_path / "cut.txt"
+    listing.write_text("\n".join(line for line in lines if "q.x2.xq.qnpn13g2" not in line) + "\n")
+    assert hbt_vce.main(["hbt_vce.py", str(listing), str(tmp_path / "out.cir")]) == 1

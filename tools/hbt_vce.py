@@ -7,15 +7,24 @@ import sys
 
 # "  74 : q.x1.xq.qnpn13g2 c b e s t model ..." in ngspice's expanded listing
 DEVICE = re.compile(r"^\s*\d+\s*:\s*(q\S*)\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
+# each instance of the kit's HBT subcircuit carries its own "... .model NAME npn ..." line
+MODEL = re.compile(r"^\s*\d+\s*:\s*\.model\s+\S+\s+npn\b", re.IGNORECASE)
 
 
 def hbts(listing):
+    """(name, collector, emitter) of every HBT; fails where the listing holds a different
+    number of HBT models, as it would if ngspice had cut the listing short."""
     found = []
+    models = 0
     for line in listing.splitlines():
         match = DEVICE.match(line)
         if match:
             name, collector, _base, emitter = match.groups()
             found.append((name, collector, emitter))
+        elif MODEL.match(line):
+            models += 1
+    if models != len(found):
+        raise ValueError(f"{len(found)} HBT instances but {models} npn models in the listing")
     return found
 
 
@@ -47,6 +56,9 @@ def main(argv):
             devices = hbts(handle.read())
     except OSError as error:
         print(f"hbt_vce: cannot read {argv[1]}: {error.strerror}", file=sys.stderr)
+        return 1
+    except ValueError as error:
+        print(f"hbt_vce: {argv[1]}: {error}", file=sys.stderr)
         return 1
     if not devices:
         print(f"hbt_vce: no HBT in {argv[1]}", file=sys.stderr)

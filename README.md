@@ -1,0 +1,88 @@
+# pulda
+
+pulda is a 2.5 V distributed amplifier macro in IHP SG13G2 that drives one segment of a
+silicon Mach-Zehnder modulator. It gives 9 dB of flat gain to 35 GHz into 50 ohm and sleeps
+between link bursts, waking within 40 ns of `en`. Four cascode gain cells sit between two
+lumped artificial lines. Each cell takes its input through a series MIM capacitor, which
+shrinks the input line's loading so that both lines carry the same phase per section up to
+the Bragg frequency. A PTAT bias with a cascoded beta-helper replica sets the cells' base
+level, and a small sequencer on the chiplet's 250 MHz clock brings the macro out of
+power-down.
+
+```
+        input line (lumped, 50 ohm, fc ~ 90 GHz)
+ in ──┬──L/2──┬───L───┬───L───┬───L───┬──L/2──┬── Rt 50 ── vterm
+      │     Cs||Rs  Cs||Rs  Cs||Rs  Cs||Rs    │
+      │     ┌─┴─┐   ┌─┴─┐   ┌─┴─┐   ┌─┴─┐     │      cell: Q1 (Nx 8, Re, emitter switch)
+      │     │ 1 │   │ 2 │   │ 3 │   │ 4 │     │            Q2 cascode on vcas
+      │     └─┬─┘   └─┬─┘   └─┬─┘   └─┬─┘     │
+ vcc ─Rb 50──L/2──┴───L───┴───L───┴───L───┴──L/2──── out ── modulator 50 ohm to vcc
+        output line
+
+ en, clk, rst_n ── clock gate ── seq ── bias_en, start, cascode, clamp, ready
+                                          │
+                          level shifters, emitter switches, vcas hold ── bias (PTAT, replica,
+                                                                          helper, vterm, vcasr)
+```
+
+The blocks are hand-written SPICE subcircuits in `cells/`, one a file, and the sequencer is
+`rtl/seq.sv`. The macro runs in ngspice as transistors, with the sequencer compiled by
+Icarus and co-simulated through `d_cosim`; its outputs reach the analog blocks through kit
+standard-cell inverters.
+
+| Block | File | Contents |
+|---|---|---|
+| `gain_cell` | `cells/gain_cell.sp` | Cs, Rs, Rb, Rc/Cc, Q1, Re, emitter switch, Q2, vcas decoupling, cascode-node tie |
+| `bias` | `cells/bias.sp` | PTAT core and start-up, replica and beta helper (vb), vterm follower, vcasr leg |
+| `power_down` | `cells/power_down.sp` | level shifters, emitter-switch driver, vcas join and hold, vhold dividers |
+| `termination` | `cells/termination.sp` | rppd 50 ohm |
+| `line_in`, `line_out` | `cells/line_*.sp` | lumped lines, inductors with Q of 15 at 20 GHz, tap pads |
+| `wire_loads` | `cells/wire_loads.sp` | estimated wire capacitance of the core, schematic only |
+| `core`, `amp`, `pulda` | `cells/*.sp` | the levels above |
+| `seq` | `rtl/seq.sv` | synchroniser, settle, cascode and ready counts, power-down order |
+
+## Results at typical
+
+Every figure below is from the transistor schematic with estimated wire loads, at the
+typical corner (tt, 2.5 V, 27 C), made by `make typ`, which runs
+`signoff sim signoff/pulda.toml sparam eye wake pd startup loop --corner tt --samples 0`.
+Nothing here is from a layout; the core is not drawn yet.
+
+| Figure | Value | Limit | Bench |
+|---|---|---|---|
+| S21 at 1 GHz | RESULT_S21 dB | at least 9 dB | sparam |
+| -3 dB bandwidth | RESULT_BW GHz | at least 35 GHz | sparam |
+| least mu, 0.1 to 100 GHz | RESULT_MU | above 1 | sparam |
+| S11 / S22, highest to 30 GHz | RESULT_S11 / RESULT_S22 dB | -10 dB (stretch) | sparam |
+| S21 flatness, 10 MHz to 5 GHz | RESULT_FLAT dB | 0.3 dB (design review) | sparam |
+| active power | RESULT_POWER mW | at most 110 mW | sparam |
+| eye opening, 40 Gbit/s PRBS7 | RESULT_EYE V | at least 0.35 V | eye |
+| en to tone within 1 dB | RESULT_WAKE ns | at most 40 ns | wake |
+| tone gain after ready | RESULT_TONE dB | at least 9 dB | wake |
+| ready after the 1 dB point | RESULT_READY ns | at least 0 | wake |
+| power-down current at 100 C | RESULT_IPD uA | at most 10 uA | pd |
+| highest HBT VCE (eye, power-down, wake) | RESULT_VCE V | at most 1.5 V | eye, pd, wake |
+| cell current after a supply ramp | RESULT_ICELL mA | at least 10 mA | startup |
+| bias loop undershoot after a load step | RESULT_LOOP % | at most 20 % | loop |
+
+The other corners and the 20 mismatch samples run in CI (`signoff run`) and with
+`make corners` and `make mc`. Rows that are not met, and parts not built yet (the
+real-number model, the sequencer's bench and flow, the drawn core, the planted faults and
+the datasheet), are listed in `signoff/pending`. The design review's cases and their
+covering runs are in `doc/design_review.rst`, and the failures met on the way in
+`doc/failures.rst`.
+
+## Set-up
+
+The machine needs ngspice (45, with XSPICE and `d_cosim`), Icarus Verilog, Python 3 with
+NumPy and pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command.
+`signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed
+off. While rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
+
+```
+make typ     # every bench at typical
+make test    # the project's own tests
+```
+
+CI runs `.ci/run`, which installs what it needs, builds the sequencer, runs `make test` and
+then `signoff run signoff/pulda.toml` whole.
