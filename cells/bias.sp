@@ -50,10 +50,10 @@ xq2r n vcasr xr gnd npn13G2 Nx=1
 xq1r xr br er gnd npn13G2 Nx=2
 xrer er ers gnd rppd w=15u l=0.5u b=0
 xmonr ers en_lv gnd gnd sg13_lv_nmos w=50u l=0.13u ng=5 ad=5p as=6p pd=55u ps=62u m=1
-xrbr1 vb br1 gnd rppd w=1u l=4.68u b=0
-xrbr2 br1 br2 gnd rppd w=1u l=4.68u b=0
-xrbr3 br2 br3 gnd rppd w=1u l=4.68u b=0
-xrbr4 br3 br gnd rppd w=1u l=4.68u b=0
+xrbr1 vb br1 gnd rppd w=1u l=5u b=0
+xrbr2 br1 br2 gnd rppd w=1u l=5u b=0
+xrbr3 br2 br3 gnd rppd w=1u l=5u b=0
+xrbr4 br3 br gnd rppd w=1u l=5u b=0
 xrsr vterm br gnd rppd w=0.5u l=2.74u b=0
 xccomp n br cap_cmim w=32u l=32u                                       ; 1.5 pF Miller compensation
 

@@ -7,12 +7,13 @@ xcs tap_in b cap_cmim w=9.7u l=9.7u
 * Rs Cs matches (Rb || Rin) Cin, so the divider holds its ratio down to DC
 xrs tap_in b gnd rppd w=2u l=2.74u b=0
 
-* base bias
-xrb b vb gnd rppd w=1u l=4.68u b=0
-* Rc and Cc lower the base resistance above about 30 MHz. Q1's self-heating
-* takes 0.5 dB off the gain below its 5 ns thermal time constant, and the
-* higher Rb below it restores the divider ratio.
-xrc b bc gnd rppd w=1u l=17.4u b=0
+* base bias, 1.36 kohm
+xrb b vb gnd rppd w=1u l=5u b=0
+* Rc (3.7 kohm) and Cc lower the base resistance above about 40 MHz. Q1's
+* self-heating takes up to 0.5 dB off the gain below its 5 ns thermal time
+* constant, and the higher Rb below it restores the divider ratio. Sized for
+* S21 flat within 0.3 dB from 10 MHz to 5 GHz at all five corners.
+xrc b bc gnd rppd w=1u l=14u b=0
 xcc bc vb cap_cmim w=27u l=27u
 
 * gain transistor, Nx = 8 halves the thermal resistance

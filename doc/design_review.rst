@@ -32,15 +32,15 @@ still missing.
        the base level through vterm so Rs carries no DC. The bandwidth takes the upper
        crossing only.
      - sparam bench from 10 MHz, ``s21_flat_db`` and the ``s21_flatness`` row (0.3 dB).
-       The divider itself is flat (0.2 dB with vterm ideal), but vterm's follower
-       impedance leaves 1.6 dB at typical. Open, pending.
+       0.09 dB at tt, 0.21 dB at ss_hot, 0.22 dB at ff_cold. Run. A plain vterm follower
+       had left 1.6 dB; vterm is now a follower inside a shunt loop.
    * - R3
      - The gain budget overstated gm by 13 to 27 %; S21 came to 8.4 dB at ss_hot.
      - high
      - Budget from the model's operating point: Q1 at Nx = 8, 6.3 ohm of degeneration
        including the emitter switch, k = 0.71.
-     - sparam bench at all five corners, S21 at 1 GHz 11.8 dB or more (worst ss_hot);
-       20-sample mismatch row at tt, 12.2 dB or more. Run.
+     - sparam bench at all five corners, S21 at 1 GHz 10.8 dB or more (worst ss_hot);
+       20-sample mismatch row at tt, 11.2 dB or more. Run.
    * - R4
      - In power-down only leakage holds the cascode node; Q1 reaches 1.53 to 1.64 V.
      - high
@@ -55,8 +55,9 @@ still missing.
      - high
      - Cascoded replica on vcasr, helper and follower collectors on a lowered rail, core
        npn behind 5 kohm and a series switch, pull-downs in power-down.
-     - ``vce_max_v`` over every HBT (14, listed from the expanded netlist, worst named in
-       the log) in the eye, pd and wake benches at all corners. Run; worst 1.39 V.
+     - ``vce_max_v`` over every HBT (20, listed from the expanded netlist, worst named in
+       the log) in the eye, pd, wake and startup benches at all corners. Run; worst
+       1.42 V (startup, ff_cold).
    * - R6
      - A self-gated sequencer clock deadlocks or never powers down.
      - high
@@ -97,14 +98,16 @@ still missing.
      - high
      - vb is never clamped: the cells turn off at their emitters and the loop regulates
        throughout.
-     - wake bench (vb within 10 mV of final before the cells turn on). Run.
+     - wake bench: vb and vterm within 10 mV of their final values when the cells turn
+       on (probed at tt, ss_cold and ff_hot). Run.
    * - S5
      - No bench shows that the bias feedback loops are stable.
      - high
      - Load steps on vb, vterm and vcas with the cells running; the dip below the settled
        level (about 20 % for 45 degrees of phase margin) and the ripple with no stimulus.
-     - loop bench, rows ``bias_loop_damping`` and ``bias_loop_quiet``. Run at tt
-       (undershoot under 0.1 %); other corners in CI.
+     - loop bench, rows ``bias_loop_damping`` and ``bias_loop_quiet`` at all corners:
+       undershoot 2.7 % at most (ff_cold), no ripple without a stimulus. Run. A loop-gain
+       run with the loop broken is not made; the step response stands in for it.
    * - S6
      - The cascode bases are at high impedance in power-down.
      - medium

@@ -114,13 +114,42 @@ Ready ahead of the gain
    after en at typical. Two ready cycles bring it to 37.8 ns; the ``ready_after_gain`` row
    holds ready after the 1 dB point, which it is by at least 6.8 ns at every corner.
 
-Open
-----
-
 S21 flatness below 1 GHz
-   S21 rises by up to 1.6 dB between 50 MHz and 2 GHz at typical (sparam bench). The
-   input termination returns to vterm, whose follower presents about 9 ohm in that band,
-   above the replica loop's bandwidth and below where the decoupling takes over. With vterm
-   ideal the flatness is 0.2 dB. Raising the follower current, larger decoupling and a
-   damping resistor in series with it were each tried on a copy of the sparam run and
-   left 1.5 to 1.7 dB. This is the ``s21_flatness`` row, pending.
+   S21 rose by up to 1.6 dB between 50 MHz and 2 GHz at typical (sparam bench). The input
+   termination returns to vterm, whose plain follower presented about 9 to 15 ohm in that
+   band, above the replica loop's bandwidth and below where the decoupling takes over.
+   With vterm ideal the flatness was 0.2 dB. Three attempts were made. First, more
+   follower current, more decoupling and a damping resistor, each on a copy of the sparam
+   run, left 1.5 to 1.7 dB. Second, vterm became an npn follower at a fixed current inside
+   a shunt loop, under 1 ohm to about 1 GHz; flatness came to 0.13 to 0.26 dB but 0.38 dB
+   at ff_cold, where the remaining tilt is Q1's self-heating below 40 MHz. Third, Rb went
+   from 1.28 to 1.36 kohm and Rc from 4.6 to 3.7 kohm, which brought every corner to
+   0.22 dB or less (signoff run).
+
+vterm buffer offset over temperature
+   The shunt-loop buffer's follower current first came from the PTAT mirror, whose current
+   rises with temperature while the helper's (vb over 300 ohm) falls, and vterm sat 14 to
+   17 mV below vb at the hot corners. Its mirror now takes its reference from a resistor
+   copy of the helper's load.
+
+Decoupling against an inductive buffer
+   A 5 pF capacitor on the new vterm resonated with the buffer's inductive output near
+   5 GHz and raised its impedance there. vterm has no capacitor now.
+
+Helper at power-down entry
+   With the new buffer, the helper reached 1.57 V at power-down entry: the buffer's mirror
+   kept driving the shunt, which pulled vterm, and through the replica's Miller capacitor
+   n and vb, down while vlow was still up. The mirror is now shut from en_hv, which falls
+   before en_hv_n rises, and a diode from vlow to vterm holds the helper within one VBE.
+   Returned to vb, that diode leaked 0.11 mA at ff_hot and moved vb off vterm by 6 mV, so
+   it returns to vterm.
+
+Buffer reference at wake-up
+   The buffer's reference transistor saw 1.69 V while n was still low at wake-up, because
+   its switch passes en_hv less a threshold. A diode from its collector to its emitter
+   holds it within one VBE.
+
+Replica at ff_cold wake-up
+   With the current-limited buffer charging vterm and the driver's 30 pF more slowly, the
+   replica's base lagged and Q1r reached 1.45 V at ff_cold. A small follower from vlow
+   helps charge vterm at wake-up.

@@ -16,7 +16,7 @@ power-down.
       │     ┌─┴─┐   ┌─┴─┐   ┌─┴─┐   ┌─┴─┐     │      cell: Q1 (Nx 8, Re, emitter switch)
       │     │ 1 │   │ 2 │   │ 3 │   │ 4 │     │            Q2 cascode on vcas
       │     └─┬─┘   └─┬─┘   └─┬─┘   └─┬─┘     │
- vcc ─Rb 50──L/2──┴───L───┴───L───┴───L───┴──L/2──── out ── modulator 50 ohm to vcc
+ vcc ─Rt 50──L/2──┴───L───┴───L───┴───L───┴──L/2──── out ── modulator 50 ohm to vcc
         output line
 
  en, clk, rst_n ── clock gate ── seq ── bias_en, start, cascode, clamp, ready
@@ -33,7 +33,7 @@ standard-cell inverters.
 | Block | File | Contents |
 |---|---|---|
 | `gain_cell` | `cells/gain_cell.sp` | Cs, Rs, Rb, Rc/Cc, Q1, Re, emitter switch, Q2, vcas decoupling, cascode-node tie |
-| `bias` | `cells/bias.sp` | PTAT core and start-up, replica and beta helper (vb), vterm follower, vcasr leg |
+| `bias` | `cells/bias.sp` | PTAT core and start-up, replica and beta helper (vb), vterm buffer, vcasr leg |
 | `power_down` | `cells/power_down.sp` | level shifters, emitter-switch driver, vcas join and hold, vhold dividers |
 | `termination` | `cells/termination.sp` | rppd 50 ohm |
 | `line_in`, `line_out` | `cells/line_*.sp` | lumped lines, inductors with Q of 15 at 20 GHz, tap pads |
@@ -50,20 +50,27 @@ Nothing here is from a layout; the core is not drawn yet.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| S21 at 1 GHz | RESULT_S21 dB | at least 9 dB | sparam |
-| -3 dB bandwidth | RESULT_BW GHz | at least 35 GHz | sparam |
-| least mu, 0.1 to 100 GHz | RESULT_MU | above 1 | sparam |
-| S11 / S22, highest to 30 GHz | RESULT_S11 / RESULT_S22 dB | -10 dB (stretch) | sparam |
-| S21 flatness, 10 MHz to 5 GHz | RESULT_FLAT dB | 0.3 dB (design review) | sparam |
-| active power | RESULT_POWER mW | at most 110 mW | sparam |
-| eye opening, 40 Gbit/s PRBS7 | RESULT_EYE V | at least 0.35 V | eye |
-| en to tone within 1 dB | RESULT_WAKE ns | at most 40 ns | wake |
-| tone gain after ready | RESULT_TONE dB | at least 9 dB | wake |
-| ready after the 1 dB point | RESULT_READY ns | at least 0 | wake |
-| power-down current at 100 C | RESULT_IPD uA | at most 10 uA | pd |
-| highest HBT VCE (eye, power-down, wake) | RESULT_VCE V | at most 1.5 V | eye, pd, wake |
-| cell current after a supply ramp | RESULT_ICELL mA | at least 10 mA | startup |
-| bias loop undershoot after a load step | RESULT_LOOP % | at most 20 % | loop |
+| S21 at 1 GHz | 11.87 dB | at least 9 dB | sparam |
+| -3 dB bandwidth | 85.5 GHz | at least 35 GHz | sparam |
+| least mu, 0.1 to 100 GHz | 1.050 | above 1 | sparam |
+| S11 / S22, highest to 30 GHz | -22.2 / -25.0 dB | -10 dB (stretch) | sparam |
+| S21 flatness, 10 MHz to 5 GHz | 0.09 dB | 0.3 dB (design review) | sparam |
+| active power | 73.7 mW | at most 110 mW | sparam |
+| eye opening, 40 Gbit/s PRBS7 | 0.709 V | at least 0.35 V | eye |
+| en to tone within 1 dB | 31 ns | at most 40 ns | wake |
+| tone gain after ready | 11.58 dB | at least 9 dB | wake |
+| ready after the 1 dB point | 6.8 ns | at least 0 | wake |
+| power-down current at 100 C | 4.27 uA | at most 10 uA | pd |
+| highest HBT VCE (eye, power-down, wake) | 1.23 / 1.25 / 1.32 V | at most 1.5 V | eye, pd, wake |
+| cell current after a supply ramp | 18.9 mA | at least 10 mA | startup |
+| bias loop undershoot after a load step | 1.8 % | at most 20 % | loop |
+
+![S-parameters at typical](doc/sparam_tt.png)
+![Eye at 40 Gbit/s at typical](doc/eye_tt.png)
+
+The two plots are drawn by `make plots` (`doc/plots.py`) from the runs that `make typ`
+leaves in `build/typ`. The power-down current counts vcc, vdd_core and vdd_seq with the
+clock running; the sequencer's flip-flops run in co-simulation and add nothing to it.
 
 The other corners and the 20 mismatch samples run in CI (`signoff run`) and with
 `make corners` and `make mc`. Rows that are not met, and parts not built yet (the
