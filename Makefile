@@ -1,7 +1,7 @@
 # pulda: make typ runs every bench at typical; make test runs the project's own tests.
 
 CONFIG := signoff/pulda.toml
-BENCHES := sparam eye wake pd startup loop
+BENCHES := sparam eye wake pd startup sleep loop
 CORNERS := ss_cold,ss_hot,ff_cold,ff_hot
 PYTHON ?= python3
 

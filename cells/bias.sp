@@ -1,7 +1,6 @@
 * pulda bias
 .subckt bias vcc gnd en_lv en_hv en_hv_n start_hv vb vcasr vterm
 
-
 * PTAT core, 80 uA a branch
 xqa b b gnd gnd npn13G2 Nx=1
 xqb c8 b e8 gnd npn13G2 Nx=8
@@ -62,8 +61,8 @@ xccomp n br cap_cmim w=32u l=32u                                       ; 1.5 pF 
 * level. vb returns the cells' signal current, and its 9 ohm sets how flat the gain stays
 * below 1 GHz.
 xqh vlow n vb gnd npn13G2 Nx=5
-xrvbr vb gnd gnd rppd w=8u l=9.1u b=0                                 ; 300 ohm
-xcvbr vb gnd cap_cmim w=58u l=58u                                     ; 5 pF, the cells' base return
+xrvb vb gnd gnd rppd w=8u l=9.1u b=0                                 ; 300 ohm
+xcvb vb gnd cap_cmim w=58u l=58u                                     ; 5 pF, the cells' base return
 
 * vterm buffer
 * A plain follower leaves about 15 ohm in series with the input termination, enough to

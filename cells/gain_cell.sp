@@ -32,7 +32,8 @@ xmoff es on vb vb sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 xq2 tap_out vcas x gnd npn13G2 Nx=4
 xcas vcas gnd cap_cmim w=25u l=25u
 
-* power-down hold of the cascode node, 200 kohm
-xrhold x vhold gnd rhigh w=0.5u l=67.5u b=0
+* power-down hold of the cascode node, 50 kohm, low enough that the node follows vhold
+* as the bases fall at power-down
+xrhold x vhold gnd rhigh w=0.5u l=16.9u b=0
 
 .ends gain_cell

@@ -71,13 +71,14 @@ xmon_cn on on_b gnd gnd sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52
 * vcas joins the bias block's vcasr a cycle before the cells turn on, and is held at
 * vdd_core otherwise, so the cascode bases are never left floating.
 xmcas vcas cascode_hv_n vcasr vcc sg13_hv_pmos w=40u l=0.4u ng=8 ad=7.6p as=9.1p pd=43.8u ps=54.6u m=1
-* The hold is about 4 kohm. With the 4 pF rail that lets vcas down over about 15 ns,
-* slowly enough that the cascode nodes, tied to vhold through 200 kohm, do not dip with it.
+* The hold is about 6 kohm. With the 4 pF rail that lets vcas down over about 25 ns,
+* slowly enough that the cascode nodes, tied to vhold, do not dip with it.
 xmhold_n vcas cascode_hv_n vdd_core gnd sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 xmhold_p vcas cascode_hv vdd_core vcc sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 * In power-down vcasr rests on the held vcas, so it starts from 1.2 V and the replica's
-* cascode is not left floating.
-xmcasr vcasr en_hv_n vcas gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+* cascode is not left floating. About 150 kohm, so that vcasr's 10 pF drains over a
+* microsecond instead of lifting vcas and the cascode nodes as the bias turns off.
+xmcasr vcasr en_hv_n vcas gnd sg13_hv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
 
 * vhold divider
 * Each leg is about 1.5 Mohm, so the divider stays under 1.5 uA at ff, 100 C, where rhigh runs 38 % low.
@@ -88,8 +89,9 @@ xchold vhold gnd cap_cmim w=36u l=36u
 
 * While enabled, the four cascode-node ties draw about 5 uA from vhold, which would pull the
 * divider down to the cascode level and leave it there at power-down entry. A 20 kohm
-* divider holds vhold at vcc/2 while enabled.
-xmvh_p vh_top en_hv_n vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+* divider holds vhold at vcc/2 while enabled. Its top switch takes en_a, which turns it off
+* with the bottom one; en_hv_n rises later, and the top half alone lifted vhold by 0.2 V.
+xmvh_p vh_top en_a vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 xrvh_top vh_top vhold gnd rppd w=0.5u l=19u b=0
 xrvh_bottom vhold vh_bottom gnd rppd w=0.5u l=19u b=0
 xmvh_n vh_bottom en_hv gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1

@@ -1,6 +1,6 @@
 * pulda estimated wire loads of the core, schematic only
-* Plain capacitors to gnd, sized from the planned floorplan (cells on a 50 um pitch, bias and
-* power-down beside them). The drawn core replaces this subcircuit by its extraction.
+* Plain capacitors to gnd, estimated for cells on a 50 um pitch with the bias and
+* power-down blocks beside them. The drawn core replaces this subcircuit by its extraction.
 
 .subckt wire_loads it1 it2 it3 it4 ot1 ot2 ot3 ot4 iend oend vb vcas vcasr vterm vhold on en_hv en_hv_n start_hv gnd
 

@@ -44,28 +44,33 @@ still missing.
    * - R4
      - In power-down only leakage holds the cascode node; Q1 reaches 1.53 to 1.64 V.
      - high
-     - Each cascode node is tied to vhold (vcc/2) through 200 kohm of rhigh and vcas is
+     - Each cascode node is tied to vhold (vcc/2) through 50 kohm of rhigh and vcas is
        held at vdd_core. A 20 kohm divider holds vhold while enabled so that it is right
-       at power-down entry.
+       at power-down entry, and the bias stays on 60 ns after the cells are switched off
+       so that vcas is down before it lets go.
      - pd bench, X of each cell and ``vce_max_v`` at all corners and at 100 C: X at
-       vcc/2, 1.31 V at most. The 2 us continuation of the wake bench after en falls is
-       not yet run; the wake bench runs 40 ns past en falling.
+       vcc/2, 1.31 V at most. The sleep bench wakes the macro and holds it in power-down
+       for 2 us after en falls (quiet input; the wake bench carries the tone through the
+       first 40 ns after en falls): ``vce_sleep`` row, 1.45 V at most (ff_cold). Run at
+       all corners.
    * - R5
      - Bias HBTs (replica, helper, core) exceed 1.5 V.
      - high
      - Cascoded replica on vcasr, helper and follower collectors on a lowered rail, core
        npn behind 5 kohm and a series switch, pull-downs in power-down.
      - ``vce_max_v`` over every HBT (20, listed from the expanded netlist, worst named in
-       the log) in the eye, pd, wake and startup benches at all corners. Run; worst
-       1.42 V (startup, ff_cold).
+       the log) in the eye, pd, wake, startup and sleep benches at all corners. Run;
+       worst 1.45 V (sleep, ff_cold).
    * - R6
      - A self-gated sequencer clock deadlocks or never powers down.
      - high
      - The synchroniser runs on the gated clock, and the gate is enabled by ``en`` or by
        the sequencer's own ``busy`` (synchroniser or bias still on), so it opens on a
        rising en and closes only after bias_en has dropped.
-     - wake bench (en rises and falls, ready and the tone checked). The sequencer's own
-       bench at several en phases is not yet built.
+     - wake bench (en rises and falls, ready and the tone checked) and sleep bench
+       (``sleep_current`` row: 4.1 uA from every rail 2 us after en falls, tt at 100 C,
+       so the clock gate has closed; 5.3 uA at most over the corners). The sequencer's own bench at several en phases is
+       not yet built.
    * - R7
      - Muting through vcas overstresses Q2; clamping vb eats the release budget.
      - medium
@@ -111,6 +116,7 @@ still missing.
    * - S6
      - The cascode bases are at high impedance in power-down.
      - medium
-     - vcas is held at vdd_core by an hv transmission gate of about 4 kohm; the cascode
-       nodes are tied to vhold.
-     - pd bench ``vcas_pd_ohm``: 4.0 kohm at tt. Run.
+     - vcas is held at vdd_core by an hv transmission gate of about 6 kohm, slow enough
+       that the cascode nodes follow vcas down at power-down entry; the cascode nodes are
+       tied to vhold through 50 kohm.
+     - pd bench ``vcas_pd_ohm``: 6.0 kohm at tt, 6.3 kohm at tt and 100 C. Run.

@@ -83,7 +83,7 @@ Floating emitter
    cell is off.
 
 vhold sag
-   The four 200 kohm cascode-node ties draw about 5 uA from vhold while enabled, enough to
+   The four cascode-node ties (then 200 kohm) draw about 5 uA from vhold while enabled, enough to
    pull the 1.3 Mohm divider most of the way down to the cascode level (found from the
    operating point, not from a failing run). At power-down entry the cascode nodes would
    then rest on a vhold that needs microseconds to recover. A 20 kohm divider, switched on
@@ -94,6 +94,20 @@ Cascode level at ss_hot
    (1.36 V in steady amplification). The vcas resistor was cut from 283 to about 230 ohm,
    which raises the cascode node by 0.1 V; the highest VCE over the five corners is now
    1.39 V (wake bench, ff_hot).
+
+Power-down entry over 2 us
+   The sleep bench, which holds the macro in power-down for 2 us after en falls, showed
+   Q1 at 1.44 V at ff_hot. Three things added up. The cascode nodes, lifted to about
+   1.5 V while the cells were off and vcas still up, pumped vhold to 1.49 V once its
+   20 kohm divider turned off, and the weak divider needs microseconds to bring it back.
+   The bias now stays on 15 cycles after the clamp (OFF_CYCLES), so vcas and the cascode
+   nodes are down before the divider lets go. Then vcasr's 10 pF, joined to vcas through
+   a low-ohmic switch as the bias turned off, lifted vcas again; that link is now about
+   150 kohm. Last, en_hv falls before en_hv_n rises, and in between the divider's top half
+   alone lifted vhold by 0.2 V; its top switch now takes en_a, which switches with en_hv.
+   With those, the falling bases still dragged the cascode nodes 0.1 V under vhold (Q2 at
+   1.46 V, ff_hot), so the ties went from 200 to 50 kohm. The worst over the five corners
+   is now 1.45 V (sleep bench, ff_cold).
 
 Benches and measurements
 ------------------------

@@ -12,7 +12,7 @@ module seq #(
     parameter int SETTLE_CYCLES = 3,
     parameter int CASCODE_CYCLES = 2,
     parameter int READY_CYCLES = 2,
-    parameter int OFF_CYCLES = 2
+    parameter int OFF_CYCLES = 15
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -63,82 +63,61 @@ module seq #(
             ready   <= 1'b0;
         end else begin
             start <= 1'b0;
-            case (state)
-                OFF: begin
-                    if (en_sync) begin
-                        state   <= SETTLE;
-                        count   <= COUNT_BITS'(SETTLE_CYCLES - 1);
-                        bias_en <= 1'b1;
-                        start   <= 1'b1;
-                    end
-                end
 
-                SETTLE: begin
-                    if (!en_sync) begin
-                        state <= STOP;
-                        count <= COUNT_BITS'(OFF_CYCLES - 1);
-                    end else if (count == 0) begin
+            // the cascode rail goes back to its hold a cycle after the clamp
+            if (state == STOP) cascode <= 1'b0;
+
+            if (!en_sync && (state == SETTLE || state == CASCODE || state == RELEASE || state == ON)) begin
+                state <= STOP;
+                count <= COUNT_BITS'(OFF_CYCLES - 1);
+                clamp <= 1'b1;
+                ready <= 1'b0;
+            end else if (count != 0) begin
+                count <= count - 1'b1;
+            end else begin
+                case (state)
+                    OFF: begin
+                        if (en_sync) begin
+                            state   <= SETTLE;
+                            count   <= COUNT_BITS'(SETTLE_CYCLES - 1);
+                            bias_en <= 1'b1;
+                            start   <= 1'b1;
+                        end
+                    end
+
+                    SETTLE: begin
                         state   <= CASCODE;
                         count   <= COUNT_BITS'(CASCODE_CYCLES - 1);
                         cascode <= 1'b1;
-                    end else begin
-                        count <= count - 1'b1;
                     end
-                end
 
-                CASCODE: begin
-                    if (!en_sync) begin
-                        state <= STOP;
-                        count <= COUNT_BITS'(OFF_CYCLES - 1);
-                    end else if (count == 0) begin
+                    CASCODE: begin
                         state <= RELEASE;
                         count <= COUNT_BITS'(READY_CYCLES - 1);
                         clamp <= 1'b0;
-                    end else begin
-                        count <= count - 1'b1;
                     end
-                end
 
-                RELEASE: begin
-                    if (!en_sync) begin
-                        state <= STOP;
-                        count <= COUNT_BITS'(OFF_CYCLES - 1);
-                        clamp <= 1'b1;
-                    end else if (count == 0) begin
+                    RELEASE: begin
                         state <= ON;
                         ready <= 1'b1;
-                    end else begin
-                        count <= count - 1'b1;
                     end
-                end
 
-                ON: begin
-                    if (!en_sync) begin
-                        state <= STOP;
-                        count <= COUNT_BITS'(OFF_CYCLES - 1);
-                        clamp <= 1'b1;
-                        ready <= 1'b0;
-                    end
-                end
+                    ON: ;
 
-                STOP: begin
-                    cascode <= 1'b0;
-                    if (count == 0) begin
+                    STOP: begin
                         state   <= OFF;
                         bias_en <= 1'b0;
-                    end else begin
-                        count <= count - 1'b1;
                     end
-                end
 
-                default: begin
-                    state   <= OFF;
-                    bias_en <= 1'b0;
-                    cascode <= 1'b0;
-                    clamp   <= 1'b1;
-                    ready   <= 1'b0;
-                end
-            endcase
+                    default: begin
+                        state   <= OFF;
+                        bias_en <= 1'b0;
+                        cascode <= 1'b0;
+                        clamp   <= 1'b1;
+                        ready   <= 1'b0;
+                    end
+                endcase
+            end
         end
     end
 

@@ -1,0 +1,47 @@
+* pulda sleep: woken, then held in power-down for 2 us after en falls, quiet input
+
+.include $ROOT/cells/line_in.sp
+.include $ROOT/cells/line_out.sp
+.include $ROOT/cells/wire_loads.sp
+.include $ROOT/cells/core.sp
+.include $ROOT/cells/amp.sp
+.include $ROOT/cells/pulda.sp
+.include sg13g2_stdcell.spice
+
+vcc vcc 0 {vdd}
+vcore vdd_core 0 {vdd_core}
+vseq vdd_seq 0 {vdd_core}
+vdrv vdd_drv 0 {vdd_core}
+
+* 250 MHz clock, reset released at 5 ns, en high from 20.3 ns to 100.3 ns
+vclk clk_n 0 pulse({vdd_core} 0 1n 50p 50p 1.95n 4n)
+vrst rst_src 0 pwl(0 {vdd_core} 5n {vdd_core} 5.05n 0)
+ven en_src 0 pwl(0 {vdd_core} 20.3n {vdd_core} 20.35n 0 100.3n 0 100.35n {vdd_core})
+xdclk clk clk_n vdd_drv 0 sg13g2_inv_2
+xdrst rst_n rst_src vdd_drv 0 sg13g2_inv_1
+xden en en_src vdd_drv 0 sg13g2_inv_1
+
+* quiet driver behind its DC block, modulator load to vcc
+rsrc 0 drv 50
+cdc drv in 30p
+rload out vcc 50
+
+xdut in out vcc vdd_core vdd_seq 0 clk rst_n en ready pulda
+xnext ready_load ready vdd_drv 0 sg13g2_inv_1
+
+.options method=gear rshunt=1e12
+.control
+set num_threads=1
+tran 20p 2.1u 0 1n
+meas tran i_vcc avg i(vcc) from=1.9u to=2.1u
+meas tran i_core avg i(vcore) from=1.9u to=2.1u
+meas tran i_seq avg i(vseq) from=1.9u to=2.1u
+let ioff_ua = -(i_vcc + i_core + i_seq) * 1e6
+echo ioff_ua = $&ioff_ua
+meas tran x1_v find v(xdut.xamp.xcore.xc1.x) at=2.1u
+meas tran vhold_v find v(xdut.xamp.xcore.vhold) at=2.1u
+listing e > listing.txt
+shell python3 $ROOT/tools/hbt_vce.py listing.txt vce.cir
+source vce.cir
+.endc
+.end

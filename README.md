@@ -45,23 +45,24 @@ standard-cell inverters.
 
 Every figure below is from the transistor schematic with estimated wire loads, at the
 typical corner (tt, 2.5 V, 27 C), made by `make typ`, which runs
-`signoff sim signoff/pulda.toml sparam eye wake pd startup loop --corner tt --samples 0`.
+`signoff sim signoff/pulda.toml sparam eye wake pd startup sleep loop --corner tt --samples 0`.
 Nothing here is from a layout; the core is not drawn yet.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| S21 at 1 GHz | 11.87 dB | at least 9 dB | sparam |
+| S21 at 1 GHz | 11.86 dB | at least 9 dB | sparam |
 | -3 dB bandwidth | 85.5 GHz | at least 35 GHz | sparam |
-| least mu, 0.1 to 100 GHz | 1.050 | above 1 | sparam |
-| S11 / S22, highest to 30 GHz | -22.2 / -25.0 dB | -10 dB (stretch) | sparam |
+| least mu, 0.1 to 100 GHz | 1.051 | above 1 | sparam |
+| S11 / S22, highest to 30 GHz | -22.2 / -25.1 dB | -10 dB (stretch) | sparam |
 | S21 flatness, 10 MHz to 5 GHz | 0.09 dB | 0.3 dB (design review) | sparam |
 | active power | 73.7 mW | at most 110 mW | sparam |
 | eye opening, 40 Gbit/s PRBS7 | 0.709 V | at least 0.35 V | eye |
 | en to tone within 1 dB | 31 ns | at most 40 ns | wake |
 | tone gain after ready | 11.58 dB | at least 9 dB | wake |
 | ready after the 1 dB point | 6.8 ns | at least 0 | wake |
-| power-down current at 100 C | 4.27 uA | at most 10 uA | pd |
-| highest HBT VCE (eye, power-down, wake) | 1.23 / 1.25 / 1.32 V | at most 1.5 V | eye, pd, wake |
+| power-down current at 100 C | 4.20 uA | at most 10 uA | pd |
+| current 2 us after en falls, 100 C | 4.06 uA | at most 10 uA (project row) | sleep |
+| highest HBT VCE (eye, power-down, wake) | 1.23 / 1.25 / 1.33 V | at most 1.5 V | eye, pd, wake |
 | cell current after a supply ramp | 18.9 mA | at least 10 mA | startup |
 | bias loop undershoot after a load step | 1.8 % | at most 20 % | loop |
 
