@@ -1,24 +1,13 @@
 * pulda eye: 40 Gbit/s PRBS7 from a 50 ohm source into the modulator's 50 ohm
 
-.include $ROOT/cells/line_in.sp
-.include $ROOT/cells/line_out.sp
-.include $ROOT/cells/wire_loads.sp
-.include $ROOT/cells/core.sp
-.include $ROOT/cells/amp.sp
+.include $ROOT/benches/amp.inc
 .include $ROOT/benches/prbs7_40g.inc
-.include sg13g2_stdcell.spice
 
 vcc vcc 0 {vdd}
 vcore vdd_core 0 {vdd_core}
 vdrv vdd_drv 0 {vdd_core}
 
-* enabled: bias_en and cascode high, start and clamp low, each from a kit inverter
-vlow low 0 0
-vhigh high 0 {vdd_core}
-xdbias bias_en low vdd_drv 0 sg13g2_inv_1
-xdstart start high vdd_drv 0 sg13g2_inv_1
-xdcascode cascode low vdd_drv 0 sg13g2_inv_1
-xdclamp clamp high vdd_drv 0 sg13g2_inv_1
+.include $ROOT/benches/enabled.inc
 
 * 8 ps edges, 0.2 Vpp across the matched input, through the driver's 30 pF DC block
 rsrc prbs drv 50

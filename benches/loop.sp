@@ -1,23 +1,12 @@
 * pulda bias loops: step response of vb, vterm and vcas with the cells running
 
-.include $ROOT/cells/line_in.sp
-.include $ROOT/cells/line_out.sp
-.include $ROOT/cells/wire_loads.sp
-.include $ROOT/cells/core.sp
-.include $ROOT/cells/amp.sp
-.include sg13g2_stdcell.spice
+.include $ROOT/benches/amp.inc
 
 vcc vcc 0 {vdd}
 vcore vdd_core 0 {vdd_core}
 vdrv vdd_drv 0 {vdd_core}
 
-* enabled: bias_en and cascode high, start and clamp low, each from a kit inverter
-vlow low 0 0
-vhigh high 0 {vdd_core}
-xdbias bias_en low vdd_drv 0 sg13g2_inv_1
-xdstart start high vdd_drv 0 sg13g2_inv_1
-xdcascode cascode low vdd_drv 0 sg13g2_inv_1
-xdclamp clamp high vdd_drv 0 sg13g2_inv_1
+.include $ROOT/benches/enabled.inc
 
 rsrc 0 drv 50
 cdc drv in 30p

@@ -1,24 +1,17 @@
 * pulda power-down: en low with the clock running, current of every macro rail at the end
 
-.include $ROOT/cells/line_in.sp
-.include $ROOT/cells/line_out.sp
-.include $ROOT/cells/wire_loads.sp
-.include $ROOT/cells/core.sp
-.include $ROOT/cells/amp.sp
+.include $ROOT/benches/amp.inc
 .include $ROOT/cells/pulda.sp
-.include sg13g2_stdcell.spice
 
 vcc vcc 0 {vdd}
 vcore vdd_core 0 {vdd_core}
 vseq vdd_seq 0 {vdd_core}
 vdrv vdd_drv 0 {vdd_core}
 
-* 250 MHz clock, reset released at 5 ns, en held low
-vclk clk_n 0 pulse({vdd_core} 0 1n 50p 50p 1.95n 4n)
-vrst rst_src 0 pwl(0 {vdd_core} 5n {vdd_core} 5.05n 0)
+.include $ROOT/benches/chiplet.inc
+
+* en held low
 vhigh high 0 {vdd_core}
-xdclk clk clk_n vdd_drv 0 sg13g2_inv_2
-xdrst rst_n rst_src vdd_drv 0 sg13g2_inv_1
 xden en high vdd_drv 0 sg13g2_inv_1
 
 * quiet driver behind its DC block, modulator load to vcc

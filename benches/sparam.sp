@@ -1,23 +1,12 @@
 * pulda S-parameters: 50 ohm ports at in and out, the output port returned to vcc like the modulator
 
-.include $ROOT/cells/line_in.sp
-.include $ROOT/cells/line_out.sp
-.include $ROOT/cells/wire_loads.sp
-.include $ROOT/cells/core.sp
-.include $ROOT/cells/amp.sp
-.include sg13g2_stdcell.spice
+.include $ROOT/benches/amp.inc
 
 vcc vcc 0 {vdd}
 vcore vdd_core 0 {vdd_core}
 vdrv vdd_drv 0 {vdd_core}
 
-* enabled: bias_en and cascode high, start and clamp low, each from a kit inverter
-vlow low 0 0
-vhigh high 0 {vdd_core}
-xdbias bias_en low vdd_drv 0 sg13g2_inv_1
-xdstart start high vdd_drv 0 sg13g2_inv_1
-xdcascode cascode low vdd_drv 0 sg13g2_inv_1
-xdclamp clamp high vdd_drv 0 sg13g2_inv_1
+.include $ROOT/benches/enabled.inc
 
 * The input port reaches in through a 1 uF block, so that the sweep down to 10 MHz
 * sees the macro alone; the driver's own 30 pF block is in the eye and wake benches.

@@ -1,12 +1,7 @@
 * pulda wake-up: en raised after power-down, 1 GHz tone through the driver's DC block
 
-.include $ROOT/cells/line_in.sp
-.include $ROOT/cells/line_out.sp
-.include $ROOT/cells/wire_loads.sp
-.include $ROOT/cells/core.sp
-.include $ROOT/cells/amp.sp
+.include $ROOT/benches/amp.inc
 .include $ROOT/cells/pulda.sp
-.include sg13g2_stdcell.spice
 
 * supplies; the logic drivers have a rail of their own so that they stay out of the macro's current
 vcc vcc 0 {vdd}
@@ -14,13 +9,10 @@ vcore vdd_core 0 {vdd_core}
 vseq vdd_seq 0 {vdd_core}
 vdrv vdd_drv 0 {vdd_core}
 
-* chiplet logic: 250 MHz clock, reset released at 5 ns, en high from 20.3 ns to 100.3 ns,
-* each through a kit inverter
-vclk clk_n 0 pulse({vdd_core} 0 1n 50p 50p 1.95n 4n)
-vrst rst_src 0 pwl(0 {vdd_core} 5n {vdd_core} 5.05n 0)
+.include $ROOT/benches/chiplet.inc
+
+* en high from 20.3 ns to 100.3 ns
 ven en_src 0 pwl(0 {vdd_core} 20.3n {vdd_core} 20.35n 0 100.3n 0 100.35n {vdd_core})
-xdclk clk clk_n vdd_drv 0 sg13g2_inv_2
-xdrst rst_n rst_src vdd_drv 0 sg13g2_inv_1
 xden en en_src vdd_drv 0 sg13g2_inv_1
 
 * 1 GHz tone, 0.2 Vpp across the matched input; the DC block starts discharged,
