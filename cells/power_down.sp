@@ -68,7 +68,7 @@ xmon_bn on_b on_nor gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=
 xmon_cp on on_b vdd_core vdd_core sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.8u ps=54.6u m=1
 xmon_cn on on_b gnd gnd sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u m=1
 
-* vcas joins the bias block's vcasr a cycle before the cells turn on, and is held at
+* vcas joins the bias block's vcasr two cycles before the cells turn on, and is held at
 * vdd_core otherwise, so the cascode bases are never left floating.
 xmcas vcas cascode_hv_n vcasr vcc sg13_hv_pmos w=40u l=0.4u ng=8 ad=7.6p as=9.1p pd=43.8u ps=54.6u m=1
 * The hold is about 6 kohm. With the 4 pF rail that lets vcas down over about 25 ns,
@@ -87,7 +87,7 @@ xrhold_bottom vhold gnd gnd rhigh w=0.5u l=47u b=9
 * The cascode nodes dump their charge here when the cells switch off.
 xchold vhold gnd cap_cmim w=36u l=36u
 
-* While enabled, the four cascode-node ties draw about 5 uA from vhold, which would pull the
+* While enabled, the four cascode-node ties draw up to about 20 uA from vhold, which would pull the
 * divider down to the cascode level and leave it there at power-down entry. A 20 kohm
 * divider holds vhold at vcc/2 while enabled. Its top switch takes en_a, which turns it off
 * with the bottom one; en_hv_n rises later, and the top half alone lifted vhold by 0.2 V.
