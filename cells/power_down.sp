@@ -87,7 +87,7 @@ xrhold_bottom vhold gnd gnd rhigh w=0.5u l=47u b=9
 * The cascode nodes dump their charge here when the cells switch off.
 xchold vhold gnd cap_cmim w=36u l=36u
 
-* While enabled, the four cascode-node ties draw up to about 20 uA from vhold, which would pull the
+* While enabled, the four cascode-node ties draw up to tens of uA from vhold, which would pull the
 * divider down to the cascode level and leave it there at power-down entry. A 20 kohm
 * divider holds vhold at vcc/2 while enabled. Its top switch takes en_a, which turns it off
 * with the bottom one; en_hv_n rises later, and the top half alone lifted vhold by 0.2 V.
