@@ -4,8 +4,11 @@ CONFIG := signoff/pulda.toml
 BENCHES := sparam eye wake pd startup sleep loop
 CORNERS := ss_cold,ss_hot,ff_cold,ff_hot
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+LAYOUT := termination gain_cell bias power_down
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typ corners mc test rtl plots clean
+.PHONY: all typ corners mc test rtl plots clean layout gds
 
 all: typ
 
@@ -23,6 +26,21 @@ corners: rtl
 
 mc: rtl
 	signoff sim $(CONFIG) sparam --corner tt --samples 20 --out build/mc
+
+# drawn core: the kit's HBT PCells, one Magic script a block, resistor markers, then sign-off
+gds: $(LAYOUT:%=build/layout/%.gds)
+
+layout: gds
+	signoff run signoff/core.toml
+
+build/layout/npn/stamp: layout/npn.py
+	$(PYTHON_EXE) layout/npn.py 1 4 5 8
+	touch $@
+
+build/layout/%.gds: layout/%.tcl layout/extblock.py build/layout/npn/stamp
+	mkdir -p build/layout
+	$(MAGIC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py $@
 
 plots:
 	$(PYTHON) doc/plots.py

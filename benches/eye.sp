@@ -22,7 +22,7 @@ xamp in out vcc vdd_core 0 bias_en start cascode clamp amp
 .control
 set num_threads=1
 tran 0.5p 9.55n 0 1p
-wrdata eye_out.txt v(out)
+wrdata eye_out.txt v(out) v(prbs)
 listing e > listing.txt
 shell python3 $ROOT/tools/hbt_vce.py listing.txt vce.cir
 source vce.cir

@@ -22,13 +22,14 @@ rload out vcc 50
 xdut in out vcc vdd_core vdd_seq 0 clk rst_n en ready pulda
 xnext ready_load ready vdd_drv 0 sg13g2_inv_1
 
-* 10 uA into the cascode bases after the current is taken reads their resistance to ground
+* 10 uA into the cascode bases after the current is taken reads their resistance to ground,
+* settled 200 ns on (over five time constants), and the time constant itself
 ivcas 0 xdut.xamp.xcore.vcas pwl(0 0 410n 0 410.1n 10u)
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 20p 450n
+tran 20p 610n
 meas tran i_vcc avg i(vcc) from=300n to=400n
 meas tran i_core avg i(vcore) from=300n to=400n
 meas tran i_seq avg i(vseq) from=300n to=400n
@@ -46,9 +47,13 @@ meas tran x3_v find v(xdut.xamp.xcore.xc3.x) at=400n
 meas tran x4_v find v(xdut.xamp.xcore.xc4.x) at=400n
 meas tran vcas_v find v(xdut.xamp.xcore.vcas) at=400n
 meas tran vb_v find v(xdut.xamp.xcore.vb) at=400n
-meas tran vcas_loaded find v(xdut.xamp.xcore.vcas) at=450n
+meas tran vcas_loaded find v(xdut.xamp.xcore.vcas) at=610n
 let vcas_pd_ohm = (vcas_loaded - vcas_v) / 10u
 echo vcas_pd_ohm = $&vcas_pd_ohm
+let vcas_63 = vcas_v + 0.632 * (vcas_loaded - vcas_v)
+meas tran vcas_tau_at when v(xdut.xamp.xcore.vcas)=vcas_63 rise=1 from=410n
+let vcas_tau_ns = (vcas_tau_at - 410.1n) * 1e9
+echo vcas_tau_ns = $&vcas_tau_ns
 listing e > listing.txt
 shell python3 $ROOT/tools/hbt_vce.py listing.txt vce.cir
 source vce.cir

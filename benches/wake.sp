@@ -11,8 +11,8 @@ vdrv vdd_drv 0 {vdd_core}
 
 .include $ROOT/benches/chiplet.inc
 
-* en high from 20.3 ns to 100.3 ns
-ven en_src 0 pwl(0 {vdd_core} 20.3n {vdd_core} 20.35n 0 100.3n 0 100.35n {vdd_core})
+* en high from 20.3 ns to 100.3 ns, then again from 112.3 ns after a 12 ns power-down
+ven en_src 0 pwl(0 {vdd_core} 20.3n {vdd_core} 20.35n 0 100.3n 0 100.35n {vdd_core} 112.3n {vdd_core} 112.35n 0)
 xden en en_src vdd_drv 0 sg13g2_inv_1
 
 * 1 GHz tone, 0.2 Vpp across the matched input; the DC block starts discharged,
@@ -32,8 +32,21 @@ xnext ready_load ready vdd_drv 0 sg13g2_inv_1
 .options method=gear rshunt=1e12
 .control
 set num_threads=1
-tran 2p 140n 0 10p
+tran 2p 175n 0 10p
 wrdata wake_out.txt v(out) v(in) v(en) v(ready)
+
+* vb and vterm when the cells first turn on, against their settled values
+meas tran t_release when v(xdut.clamp)={0.5*vdd_core} fall=1
+meas tran vb_release find v(xdut.xamp.xcore.vb) at=t_release
+meas tran vterm_release find v(xdut.xamp.xcore.vterm) at=t_release
+meas tran vb_settled avg v(xdut.xamp.xcore.vb) from=90n to=100n
+meas tran vterm_settled avg v(xdut.xamp.xcore.vterm) from=90n to=100n
+let vb_release_mv = 1e3 * (vb_release - vb_settled)
+let vterm_release_mv = 1e3 * (vterm_release - vterm_settled)
+let release_ns = t_release * 1e9 - 20.3
+echo release_ns = $&release_ns
+echo vb_release_mv = $&vb_release_mv
+echo vterm_release_mv = $&vterm_release_mv
 listing e > listing.txt
 shell python3 $ROOT/tools/hbt_vce.py listing.txt vce.cir
 source vce.cir

@@ -1,10 +1,18 @@
 * pulda bias
 .subckt bias vcc gnd en_lv en_hv en_hv_n start_hv vb vcasr vterm
 
-* PTAT core, 80 uA a branch
-xqa b b gnd gnd npn13G2 Nx=1
-xqb c8 b e8 gnd npn13G2 Nx=8
-xrptat e8 gnd gnd rppd w=4u l=9.4u b=0                               ; VT ln(8) / 80 uA with the npn emitter resistance
+* PTAT core, 80 uA a branch, 1:16
+* The kit draws each HBT's area mismatch (10 %) once an instance, whatever its Nx, so the
+* pair is two unit devices against four of Nx = 8, and the ratio of 16 gives the
+* difference a larger share of VT. That took the cell current's spread from 8.5 to about
+* 5 % (20 mismatch samples at tt).
+xqa1 b b gnd gnd npn13G2 Nx=1
+xqa2 b b gnd gnd npn13G2 Nx=1
+xqb1 c8 b e8 gnd npn13G2 Nx=8
+xqb2 c8 b e8 gnd npn13G2 Nx=8
+xqb3 c8 b e8 gnd npn13G2 Nx=8
+xqb4 c8 b e8 gnd npn13G2 Nx=8
+xrptat e8 gnd gnd rppd w=4u l=12.6u b=0                              ; VT ln(16) / 80 uA with the npn emitter resistance
 xmp1 g g vcc vcc sg13_hv_pmos w=16u l=0.5u ng=1 ad=5.4p as=5.4p pd=32.7u ps=32.7u m=1
 xmpa b g vcc vcc sg13_hv_pmos w=16u l=0.5u ng=1 ad=5.4p as=5.4p pd=32.7u ps=32.7u m=1
 * The 5 kohm drop keeps the 8x npn under 1.45 V VCE at ff. rhigh makes the drop nearly flat over temperature.
@@ -37,7 +45,7 @@ xmngoff ng en_hv_n gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.
 xmvhead hv en_hv_n vcc vcc sg13_hv_pmos w=600u l=0.5u ng=30 ad=102p as=102p pd=620u ps=620u m=1
 xrvcas hv vcasr gnd rppd w=4u l=3.2u b=0
 xmnv vcasr ng gnd gnd sg13_hv_nmos w=15u l=1u ng=1 ad=5.1p as=5.1p pd=30.7u ps=30.7u m=10
-xcvcas vcasr gnd cap_cmim w=82u l=82u                                 ; 10 pF, so joining the cells' 4 pF rail drops it little
+xcvcas vcasr gnd cap_cmim w=58u l=58u m=2                             ; 10 pF, so joining the cells' 4 pF rail drops it little; two, as the kit allows 5625 um2 a MIM
 
 * cascoded replica of the gain cell at a quarter scale, 1.1 mA
 * Re, Rs and the emitter switch at a quarter of the cell's width and Rb as four of the cell's
@@ -46,7 +54,8 @@ xcvcas vcasr gnd cap_cmim w=82u l=82u                                 ; 10 pF, s
 * also holds vterm down at low frequency.
 xmpr n g vcc vcc sg13_hv_pmos w=16u l=0.5u ng=1 ad=5.4p as=5.4p pd=32.7u ps=32.7u m=13
 xq2r n vcasr xr gnd npn13G2 Nx=1
-xq1r xr br er gnd npn13G2 Nx=2
+xq1r1 xr br er gnd npn13G2 Nx=1                                      ; two instances, for matching
+xq1r2 xr br er gnd npn13G2 Nx=1
 xrer er ers gnd rppd w=15u l=0.5u b=0
 xmonr ers en_lv gnd gnd sg13_lv_nmos w=50u l=0.13u ng=5 ad=5p as=6p pd=55u ps=62u m=1
 xrbr1 vb br1 gnd rppd w=1u l=5u b=0

@@ -3,17 +3,17 @@
 .subckt gain_cell tap_in tap_out vb vcas vhold on gnd
 
 * input divider, k = 0.71 with Q1's 58 fF input
-xcs tap_in b cap_cmim w=9.7u l=9.7u
+xcs tap_in b cap_cmim w=12.4u l=12.4u
 * Rs Cs matches (Rb || Rin) Cin, so the divider holds its ratio down to DC
-xrs tap_in b gnd rppd w=2u l=2.74u b=0
+xrs tap_in b gnd rppd w=3u l=2.48u b=0
 
 * base bias, 1.36 kohm
-xrb b vb gnd rppd w=1u l=5u b=0
+xrb b vb gnd rppd w=1u l=5.58u b=0
 * Rc (3.7 kohm) and Cc lower the base resistance above about 40 MHz. Q1's
 * self-heating takes up to 0.5 dB off the gain below its 5 ns thermal time
 * constant, and the higher Rb below it restores the divider ratio. Sized for
 * S21 flat within 0.3 dB from 10 MHz to 5 GHz at all five corners.
-xrc b bc gnd rppd w=1u l=14u b=0
+xrc b bc gnd rppd w=1u l=11u b=0
 xcc bc vb cap_cmim w=27u l=27u
 
 * gain transistor, Nx = 8 halves the thermal resistance

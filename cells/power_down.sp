@@ -71,10 +71,11 @@ xmon_cn on on_b gnd gnd sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52
 * vcas joins the bias block's vcasr two cycles before the cells turn on, and is held at
 * vdd_core otherwise, so the cascode bases are never left floating.
 xmcas vcas cascode_hv_n vcasr vcc sg13_hv_pmos w=40u l=0.4u ng=8 ad=7.6p as=9.1p pd=43.8u ps=54.6u m=1
-* The hold is about 6 kohm. With the 4 pF rail that lets vcas down over about 25 ns,
-* slowly enough that the cascode nodes, tied to vhold, do not dip with it.
-xmhold_n vcas cascode_hv_n vdd_core gnd sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-xmhold_p vcas cascode_hv vdd_core vcc sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+* hold, NMOS alone
+* No PMOS here: one with vdd_core on its source would sit in a vcc well, and with vcc
+* still down that junction back-powers vcc. About 6 kohm at tt, so the 4 pF rail comes
+* down over about 25 ns and the cascode nodes, tied to vhold, follow it without a dip.
+xmhold vcas cascode_hv_n vdd_core gnd sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 * In power-down vcasr rests on the held vcas, so it starts from 1.2 V and the replica's
 * cascode is not left floating. About 150 kohm, so that vcasr's 10 pF drains over a
 * microsecond instead of lifting vcas and the cascode nodes as the bias turns off.

@@ -4,8 +4,10 @@
 // rail then joins the bias CASCODE_CYCLES before the clamp releases, and ready follows
 // READY_CYCLES later, once the cells have turned on. A falling en clamps the
 // cells and drops ready at once, returns the cascode rail to its hold a cycle
-// later, and drops bias_en after OFF_CYCLES. busy keeps the clock gate open
-// until the sequence is back in OFF.
+// later, and drops bias_en after OFF_CYCLES. An en that returns during that
+// count finds the bias still on, so the sequence goes straight back to CASCODE,
+// with no start pulse or settle count. busy keeps the clock gate open until the
+// sequence is back in OFF.
 `timescale 1ns / 1ps
 
 module seq #(
@@ -72,6 +74,10 @@ module seq #(
                 count <= COUNT_BITS'(OFF_CYCLES - 1);
                 clamp <= 1'b1;
                 ready <= 1'b0;
+            end else if (en_sync && state == STOP) begin
+                state   <= CASCODE;
+                count   <= COUNT_BITS'(CASCODE_CYCLES - 1);
+                cascode <= 1'b1;
             end else if (count != 0) begin
                 count <= count - 1'b1;
             end else begin

@@ -18,9 +18,14 @@ def case(name):
     return os.path.join(ROOT, "tests", "cases", name)
 
 
+def record(name):
+    time, values = eye.read_columns(case(name))
+    return time, values[:, 0], values[:, 1]
+
+
 def height(name, sign=1.0):
-    time, value = eye.read_wrdata(case(name))
-    return eye.eye_height(time, sign * value, UI, SKIP)
+    time, value, sent = record(name)
+    return eye.eye_height(time, sign * value, sent, UI, SKIP)
 
 
 def test_known_isi_eye():
@@ -41,15 +46,32 @@ def test_unequal_edges_in_both_orders(name):
     assert height(name) == pytest.approx(0.40, abs=0.002)
 
 
+def test_late_inverted_output_is_aligned_to_the_sent_bits():
+    assert height("eye_isi_034_late_inverted.dat") == pytest.approx(0.34, abs=0.002)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("name, opening", [("eye_closed_tau50.dat", -0.0670), ("eye_closed_tau80.dat", -0.1181)])
+def test_closed_eye_reads_negative(name, opening, sign):
+    # the true openings, found on the exact waveform by tests/cases/make_cases.py
+    assert height(name, sign) == pytest.approx(opening, abs=0.004)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_one_under_the_mean_is_still_a_one(sign):
+    # sorted by level instead of by the bit sent, this eye would read 0.29 V
+    assert height("eye_one_under_mean_011.dat", sign) == pytest.approx(0.11, abs=0.002)
+
+
 def test_opening_scales_with_amplitude():
-    time, value = eye.read_wrdata(case("eye_isi_034.dat"))
+    time, value, sent = record("eye_isi_034.dat")
     centred = value - value.mean()
-    assert eye.eye_height(time, 2.0 * centred, UI, SKIP) == pytest.approx(0.68, abs=0.004)
+    assert eye.eye_height(time, 2.0 * centred, sent, UI, SKIP) == pytest.approx(0.68, abs=0.004)
 
 
 def test_wrong_unit_interval_closes_the_eye():
-    time, value = eye.read_wrdata(case("eye_isi_034.dat"))
-    assert eye.eye_height(time, value, 0.5 * UI * 1.37, SKIP) < 0.2
+    time, value, sent = record("eye_isi_034.dat")
+    assert eye.eye_height(time, value, sent, 0.5 * UI * 1.37, SKIP) < 0.2
 
 
 def test_garbled_waveform_fails():
@@ -62,16 +84,31 @@ def test_time_running_backwards_fails():
         eye.read_wrdata(case("eye_backwards.dat"))
 
 
-def test_flat_waveform_fails():
-    time = np.arange(0.0, 2e-9, 1e-12)
-    with pytest.raises(eye.EyeError, match="no transitions"):
-        eye.eye_height(time, np.full_like(time, 1.0), UI, 0.0)
+def test_flat_output_fails():
+    time, _, sent = record("eye_isi_034.dat")
+    with pytest.raises(eye.EyeError, match="output is flat"):
+        eye.eye_height(time, np.full_like(time, 1.0), sent, UI, 0.0)
+
+
+def test_flat_reference_fails():
+    time, value, _ = record("eye_isi_034.dat")
+    with pytest.raises(eye.EyeError, match="reference never changes"):
+        eye.eye_height(time, value, np.full_like(time, 0.9), UI, 0.0)
 
 
 def test_short_record_fails():
-    time, value = eye.read_wrdata(case("eye_isi_034.dat"))
+    time, value, sent = record("eye_isi_034.dat")
     with pytest.raises(eye.EyeError, match="unit intervals"):
-        eye.eye_height(time[:150], value[:150], UI, 0.0)
+        eye.eye_height(time[:450], value[:450], sent[:450], UI, 0.0)
+
+
+def test_record_without_the_sent_input_fails(tmp_path):
+    single = tmp_path / "single.dat"
+    single.write_text("".join(f"{index * 1e-12:.5e} 0.1\n" for index in range(3000)))
+    command = [sys.executable, os.path.join(ROOT, "tools", "eye.py"), "--ui", "25e-12"]
+    done = subprocess.run(command + [str(single)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no signal 2" in done.stderr
 
 
 def test_command_prints_the_figure_and_fails_on_a_missing_file(tmp_path):

@@ -10,9 +10,14 @@ import wake  # noqa: E402
 from eye import read_columns  # noqa: E402
 
 
-def figures(name):
+def bursts(name):
     time, values = read_columns(os.path.join(ROOT, "tests", "cases", name))
     return wake.measure(time, *values.T, 1e9)
+
+
+def figures(name):
+    (only,) = bursts(name)
+    return only
 
 
 def test_known_settling():
@@ -30,6 +35,21 @@ def test_dip_after_ready_sets_both_figures():
     # the dip after ready leaves ready 17 ns ahead of the gain
     assert result["ready_margin_ns"] == pytest.approx(30.0 - 47.0, abs=1.0)
     assert result["tone_gain_db"] == pytest.approx(9.54 - 2.0, abs=0.1)
+
+
+def test_second_burst_is_timed_from_its_own_edge():
+    first, second = bursts("wake_two_bursts.dat")
+    assert first["wake_ns"] == pytest.approx(26.65, abs=1.0)
+    assert second["wake_ns"] == pytest.approx(12.43, abs=1.0)
+    assert second["ready_ns"] == pytest.approx(18.0, abs=0.1)
+    assert second["ready_margin_ns"] == pytest.approx(18.0 - 12.43, abs=1.0)
+
+
+def test_command_prints_the_second_burst_under_its_own_names(capsys):
+    assert wake.main([os.path.join(ROOT, "tests", "cases", "wake_two_bursts.dat")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["wake_ns"]) == pytest.approx(26.65, abs=1.0)
+    assert float(printed["rewake_wake_ns"]) == pytest.approx(12.43, abs=1.0)
 
 
 def test_ready_missing_fails():

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wake-up time and tone gain from the wake bench's record.
+"""Wake-up time and tone gain of each burst in the wake bench's record.
 
 The record holds v(out), v(in), v(en) and v(ready), written by ngspice's wrdata.
 """
@@ -12,6 +12,8 @@ import numpy as np
 from eye import EyeError, read_columns
 
 SETTLED_WINDOWS = 5
+# the first burst's figures, then those of a burst that follows a short power-down
+PREFIXES = ("", "rewake_")
 
 
 class WakeError(Exception):
@@ -46,22 +48,15 @@ def window_swings(time, value, start, stop, period):
     return np.array(swings)
 
 
-def measure(time, out, inp, en, ready, tone):
-    period = 1.0 / tone
-    logic = 0.5 * max(en.max(), ready.max())
-    t_en = crossing(time, en, logic, rising=True)
-    if t_en is None:
-        raise WakeError("en never rises")
+def burst(time, out, inp, ready, period, t_en, t_off, logic):
+    """Figures of one burst: en rising at t_en and falling at t_off."""
     t_ready = crossing(time, ready, logic, rising=True, after=t_en)
-    if t_ready is None:
-        raise WakeError("ready never asserts after en rises")
-    t_off = crossing(time, en, logic, rising=False, after=t_en)
-    if t_off is None:
-        t_off = time[-1]
+    if t_ready is None or t_ready >= t_off:
+        raise WakeError(f"ready never asserts after en rises at {t_en * 1e9:.2f} ns")
 
     swings = window_swings(time, out, t_en, t_off, period)
     if swings.size < SETTLED_WINDOWS + 2:
-        raise WakeError("en is high for too few tone periods")
+        raise WakeError(f"en is high for too few tone periods after {t_en * 1e9:.2f} ns")
     final = np.median(swings[-SETTLED_WINDOWS:])
     if not final > 0:
         raise WakeError("no tone at the output")
@@ -83,6 +78,21 @@ def measure(time, out, inp, en, ready, tone):
     }
 
 
+def measure(time, out, inp, en, ready, tone):
+    """Figures of every burst, in order; each is timed from its own rising en."""
+    period = 1.0 / tone
+    logic = 0.5 * max(en.max(), ready.max())
+    bursts = []
+    t_en = crossing(time, en, logic, rising=True)
+    if t_en is None:
+        raise WakeError("en never rises")
+    while t_en is not None:
+        t_off = crossing(time, en, logic, rising=False, after=t_en)
+        bursts.append(burst(time, out, inp, ready, period, t_en, time[-1] if t_off is None else t_off, logic))
+        t_en = None if t_off is None else crossing(time, en, logic, rising=True, after=t_off)
+    return bursts
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("wrdata", help="v(out) v(in) v(en) v(ready), written by wrdata")
@@ -92,12 +102,15 @@ def main(argv=None):
         time, values = read_columns(args.wrdata)
         if values.shape[1] != 4:
             raise WakeError(f"{args.wrdata}: expected four signals, found {values.shape[1]}")
-        figures = measure(time, *values.T, args.tone)
+        bursts = measure(time, *values.T, args.tone)
+        if len(bursts) > len(PREFIXES):
+            raise WakeError(f"{len(bursts)} bursts; the record may hold {len(PREFIXES)} at most")
     except (EyeError, WakeError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for prefix, figures in zip(PREFIXES, bursts):
+        for name, value in figures.items():
+            print(f"{prefix}{name} = {value:.6g}")
     return 0
 
 

@@ -50,23 +50,59 @@ def isi_levels(bits, one_after, zero_after):
     return levels
 
 
-def write(name, time, value):
+def settling(bits, amplitude, tau, offset=0.0, base=0.0):
+    """NRZ of +-amplitude through a first-order lag of time constant tau, in its periodic
+    steady state; and the true opening, the best over
+    sampling instants 0 to 2 unit intervals after each bit's start of the lowest one less
+    the highest zero, found on the exact waveform."""
+    decay = np.exp(-UI / tau)
+    targets = np.where(np.array(bits) == 1, amplitude, -amplitude)
+    level = 0.0
+    for _ in range(3):
+        starts = []
+        for target in targets:
+            starts.append(level)
+            level = target + (level - target) * decay
+    starts = np.array(starts)
+
+    def at(time):
+        index = np.floor((time - offset) / UI).astype(int)
+        into = time - offset - index * UI
+        index %= len(bits)
+        return targets[index] + (starts[index] - targets[index]) * np.exp(-into / tau)
+
+    ones, zeros = targets > 0, targets < 0
+    best = -np.inf
+    for phase in np.arange(0.0, 2 * UI, 0.05e-12):
+        sampled = at(offset + UI * np.arange(len(bits)) + phase)
+        best = max(best, sampled[ones].min() - sampled[zeros].max())
+    time = np.arange(0.0, len(bits) * UI, STEP)
+    return time, base + at(np.maximum(time, offset)), best
+
+
+def write(name, time, value, reference):
+    """An output beside the input that was sent, as wrdata writes two signals."""
     path = os.path.join(HERE, name)
     with open(path, "w") as handle:
         handle.write(HEADER)
-        for t, v in zip(time, value):
-            handle.write(f"{t:.5e} {v:.5e}\n")
+        for t, v, r in zip(time, value, reference):
+            handle.write(f"{t:.5e} {v:.5e} {t:.5e} {r:.5e}\n")
 
 
-def wake_record(name, envelope, ready_at, signals=4):
+def wake_record(name, envelope, ready_at, signals=4, second=None):
     """A 1 GHz tone whose output swing follows envelope(t), 0.2 Vpp at the
-    input; en rises at 10 ns and falls at 65 ns, ready rises at ready_at."""
-    time = np.arange(0.0, 70e-9, 50e-12)
+    input; en rises at 10 ns and falls at 65 ns, ready rises at ready_at. With
+    second = (en_at, ready_at), en rises again and stays high to 140 ns."""
+    end = 70e-9 if second is None else 140e-9
+    time = np.arange(0.0, end, 50e-12)
     tone = np.sin(2 * np.pi * 1e9 * time + 0.3)
     out = 2.0 + 0.3 * envelope(time) * tone
     inp = 0.9 + 0.1 * tone
     en = np.where((time >= 10e-9) & (time < 65e-9), 1.2, 0.0)
     ready = np.where((time >= ready_at) & (time < 66e-9), 1.2, 0.0)
+    if second is not None:
+        en = np.where(time >= second[0], 1.2, en)
+        ready = np.where(time >= second[1], 1.2, ready)
     columns = [out, inp, en, ready][:signals]
     path = os.path.join(HERE, name)
     with open(path, "w") as handle:
@@ -86,31 +122,49 @@ def main():
     dip = lambda time: rising(time) * np.where((time >= 55e-9) & (time < 57e-9), 10 ** (-2 / 20), 1.0)
     wake_record("wake_dip.dat", dip, ready_at=40e-9)
     wake_record("wake_no_ready.dat", rising, ready_at=1.0)
+    # off at 66 ns, en back at 77 ns, output within 1 dB 2.216 x 2 ns after 85 ns: 12.43 ns
+    again = lambda time: np.where(time < 66e-9, rising(time), rising(time, start=85e-9, tau=2e-9))
+    wake_record("wake_two_bursts.dat", again, ready_at=40e-9, second=(77e-9, 95e-9))
     wake_record("wake_three_signals.dat", rising, ready_at=40e-9, signals=3)
 
-    bits = prbs7(127)
+    # two periods of the pattern, so that every pattern is seen after the skip and the latency search
+    bits = prbs7(127) * 2
+    _, sent = nrz([0.1 if bit else -0.1 for bit in bits], 8e-12, 8e-12, base=0.9)
 
     # known answer: ones at 0.23 or 0.17 V, zeros at -0.17 or -0.23 V, so 0.34 V
     levels = isi_levels(bits, {0: 0.17, 1: 0.23}, {0: -0.23, 1: -0.17})
-    write("eye_isi_034.dat", *nrz(levels, 8e-12, 8e-12, offset=3.1e-12, base=2.0))
+    write("eye_isi_034.dat", *nrz(levels, 8e-12, 8e-12, offset=3.1e-12, base=2.0), sent)
+    # the same 2.4 unit intervals late and inverted, as through an inverting amplifier
+    inverted = isi_levels(bits, {0: -0.17, 1: -0.23}, {0: 0.23, 1: 0.17})
+    write("eye_isi_034_late_inverted.dat", *nrz(inverted, 8e-12, 8e-12, offset=60e-12, base=2.0), sent)
 
     # the worst one lower than the worst zero is high, and the other way round: 0.32 V both
     levels = isi_levels(bits, {0: 0.14, 1: 0.22}, {0: -0.20, 1: -0.18})
-    write("eye_low_one_032.dat", *nrz(levels, 8e-12, 8e-12))
+    write("eye_low_one_032.dat", *nrz(levels, 8e-12, 8e-12), sent)
     levels = isi_levels(bits, {0: 0.20, 1: 0.18}, {0: -0.22, 1: -0.14})
-    write("eye_high_zero_032.dat", *nrz(levels, 8e-12, 8e-12))
+    write("eye_high_zero_032.dat", *nrz(levels, 8e-12, 8e-12), sent)
+
+    # closed eyes: +-0.2 V through a first-order lag of 50 and 80 ps, -0.0670 and -0.1181 V
+    for tau, name in [(50e-12, "eye_closed_tau50.dat"), (80e-12, "eye_closed_tau80.dat")]:
+        time, value, opening = settling(bits, 0.2, tau, offset=5e-12, base=2.0)
+        print(f"{name}: true opening {opening:.4f} V")
+        write(name, time, value, sent)
+
+    # a one after a zero at -0.07 V lies under the waveform's mean (about -0.056 V): 0.11 V
+    levels = isi_levels(bits, {0: -0.07, 1: 0.22}, {0: -0.20, 1: -0.18})
+    write("eye_one_under_mean_011.dat", *nrz(levels, 8e-12, 8e-12, offset=5e-12), sent)
 
     # slow rise and fast fall, then swapped: 0.4 V both
     levels = [0.2 if bit else -0.2 for bit in bits]
-    write("eye_slow_rise_040.dat", *nrz(levels, 18e-12, 6e-12, offset=7.7e-12))
-    write("eye_slow_fall_040.dat", *nrz(levels, 6e-12, 18e-12, offset=7.7e-12))
+    write("eye_slow_rise_040.dat", *nrz(levels, 18e-12, 6e-12, offset=7.7e-12), sent)
+    write("eye_slow_fall_040.dat", *nrz(levels, 6e-12, 18e-12, offset=7.7e-12), sent)
 
     # garbled: a text line inside the data, and a record running backwards
     time, value = nrz(levels, 8e-12, 8e-12)
-    write("eye_garbled.dat", time, value)
+    write("eye_garbled.dat", time, value, sent)
     with open(os.path.join(HERE, "eye_garbled.dat"), "a") as handle:
-        handle.write("Error: timestep too small\n1.0e-9 0.1\n")
-    write("eye_backwards.dat", time[::-1], value[::-1])
+        handle.write("Error: timestep too small\n1.0e-9 0.1 1.0e-9 0.9\n")
+    write("eye_backwards.dat", time[::-1], value[::-1], sent[::-1])
 
 
 if __name__ == "__main__":
