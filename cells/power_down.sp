@@ -9,6 +9,14 @@ xmen_n1 en_q_n bias_en gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p 
 xmen_n2 en_q bias_en_n gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u m=1
 xmen_p1 en_q_n en_q vcc vcc sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 xmen_p2 en_q en_q_n vcc vcc sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
+* en keepers and power-up preference
+* With vdd_core down, neither input NMOS conducts and the PMOS pair alone holds only its high
+* side. Weak NMOS keepers make a full latch, and the capacitors settle it in power-down
+* (en_q low) as vcc comes up.
+xmen_k1 en_q en_q_n gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u m=1
+xmen_k2 en_q_n en_q gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u m=1
+xcen_low en_q gnd cap_cmim w=4u l=4u
+xcen_high en_q_n vcc cap_cmim w=4u l=4u
 
 * en_hv and en_hv_n buffers
 xmen_ap en_a en_q vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
@@ -27,6 +35,14 @@ xmst_n1 st_q_n start gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd
 xmst_n2 st_q start_n gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u m=1
 xmst_p1 st_q_n st_q vcc vcc sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 xmst_p2 st_q st_q_n vcc vcc sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
+* st keepers and power-up preference
+* With vdd_core down, neither input NMOS conducts and the PMOS pair alone holds only its high
+* side. Weak NMOS keepers make a full latch, and the capacitors settle it in power-down
+* (st_q low) as vcc comes up.
+xmst_k1 st_q st_q_n gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u m=1
+xmst_k2 st_q_n st_q gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u m=1
+xcst_low st_q gnd cap_cmim w=4u l=4u
+xcst_high st_q_n vcc cap_cmim w=4u l=4u
 
 * start_hv buffer, with a matching dummy stage on st_q_n
 xmst_ap st_a st_q vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
@@ -43,6 +59,14 @@ xmcs_n1 cs_q_n cascode gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p 
 xmcs_n2 cs_q cascode_n gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u m=1
 xmcs_p1 cs_q_n cs_q vcc vcc sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 xmcs_p2 cs_q cs_q_n vcc vcc sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
+* cs keepers and power-up preference
+* With vdd_core down, neither input NMOS conducts and the PMOS pair alone holds only its high
+* side. Weak NMOS keepers make a full latch, and the capacitors settle it in power-down
+* (cs_q low) as vcc comes up.
+xmcs_k1 cs_q cs_q_n gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u m=1
+xmcs_k2 cs_q_n cs_q gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u m=1
+xccs_low cs_q gnd cap_cmim w=4u l=4u
+xccs_high cs_q_n vcc cap_cmim w=4u l=4u
 
 * cascode_hv and cascode_hv_n buffers
 xmcs_ap cs_a cs_q vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
@@ -84,8 +108,11 @@ xmcasr vcasr en_hv_n vcas gnd sg13_hv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p p
 * vhold divider
 * Each leg is about 1.5 Mohm, so the divider stays under 1.5 uA at ff, 100 C, where rhigh runs 38 % low.
 xrhold_top vcc vhold gnd rhigh w=0.5u l=47u b=9
-xrhold_bottom vhold gnd gnd rhigh w=0.5u l=47u b=9
-* The cascode nodes dump their charge here when the cells switch off.
+xrhold_bottom vhold gnd gnd rhigh w=0.5u l=51u b=9
+* The capacitors halve vcc onto vhold as fast as vcc moves, so the cascode nodes follow a
+* supply that comes up before vdd_core, and take the cascode nodes' charge when the cells
+* switch off.
+xchold_top vcc vhold cap_cmim w=34.6u l=34.6u
 xchold vhold gnd cap_cmim w=36u l=36u
 
 * While enabled, the four cascode-node ties draw up to tens of uA from vhold, which would pull the
@@ -94,7 +121,7 @@ xchold vhold gnd cap_cmim w=36u l=36u
 * with the bottom one; en_hv_n rises later, and the top half alone lifted vhold by 0.2 V.
 xmvh_p vh_top en_a vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 xrvh_top vh_top vhold gnd rppd w=0.5u l=19u b=0
-xrvh_bottom vhold vh_bottom gnd rppd w=0.5u l=19u b=0
+xrvh_bottom vhold vh_bottom gnd rppd w=0.5u l=20.6u b=0
 xmvh_n vh_bottom en_hv gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 
 .ends power_down
