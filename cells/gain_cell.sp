@@ -2,8 +2,10 @@
 
 .subckt gain_cell tap_in tap_out vb vcas vhold on gnd
 
-* input divider, k = 0.71 with Q1's 58 fF input
-xcs tap_in b cap_cmim w=12.4u l=12.4u
+* input divider, k = 0.8 with Q1's 58 fF input
+* b on the top plate: the bottom plate's capacitance to the substrate then loads the line,
+* where the tap pad absorbs it, instead of the divider's lower leg
+xcs b tap_in cap_cmim w=12.4u l=12.4u
 * Rs Cs matches (Rb || Rin) Cin, so the divider holds its ratio down to DC
 xrs tap_in b gnd rppd w=3u l=2.48u b=0
 

@@ -22,7 +22,7 @@ set narrow {res:tcol cap:tcol mos:vlow res:vterm mos:vterm hbt:vcasr cap:n cap:v
 
 # channel nets under each row
 set channel(res) {gnd e8 g d8 en_hv s sp b hv vcasr er ers vb br1 br2 br3 br vterm trefe tcol tbase hl vlow}
-set channel(mos) {vcc gnd g b n ng tgate en_hv hv en_hv_n tcol hl d8 c8 s start_hv sp vcasr trefc vterm vlow ers en_lv}
+set channel(mos) {hgate vcc gnd g b n ng tgate en_hv hv en_hv_n tcol hl d8 c8 s start_hv sp vcasr trefc vterm vlow ers en_lv}
 set channel(hbt) {gnd b c8 e8 n vcasr xr br er vlow vb trefc trefe tcol vterm tbase}
 set channel(cap) {gnd vcc vcasr n br vb tgate tcol tbase vlow}
 set ports {vcc gnd en_lv en_hv en_hv_n start_hv vb vcasr vterm}
@@ -349,7 +349,10 @@ foreach unit $pattern {
 }
 mos hv_pmos xmgoff 2 0.5 1 {g en_hv vcc} vcc
 mos hv_pmos xmtgoff 2 0.5 1 {tgate en_hv vcc} vcc
-mos hv_pmos xmvhead 600 0.5 30 {hv en_hv_n vcc} vcc
+
+# header gate resistor, its hgate end beside the header's gate
+res rppd xrvgate 0.5 8 {en_hv_n hgate}
+mos hv_pmos xmvhead 600 0.5 30 {hv hgate vcc} vcc
 mos hv_pmos xmtsrc 576 0.5 36 {tcol tgate vcc} vcc
 mos hv_pmos xmlhead 200 0.5 10 {hl en_hv_n vcc} vcc
 set cursor [expr {$cursor + 2.0}]
