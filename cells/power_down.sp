@@ -112,8 +112,8 @@ xrhold_bottom vhold gnd gnd rhigh w=0.5u l=51u b=9
 * The capacitors halve vcc onto vhold as fast as vcc moves, so the cascode nodes follow a
 * supply that comes up before vdd_core, and take the cascode nodes' charge when the cells
 * switch off.
-xchold_top vcc vhold cap_cmim w=34.6u l=34.6u
-xchold vhold gnd cap_cmim w=36u l=36u
+xchold_top vcc vhold cap_cmim w=36u l=36u
+xchold vhold gnd cap_cmim w=34.6u l=34.6u
 
 * While enabled, the four cascode-node ties draw up to tens of uA from vhold, which would pull the
 * divider down to the cascode level and leave it there at power-down entry. A 20 kohm

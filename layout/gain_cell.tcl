@@ -39,8 +39,10 @@ set top [expr {$q2_y + 6.14}]
 set cs_at [list 0.5 [expr {$q1_y - 1.49 - $cs_w}]]
 set cc_at {14.8 0.0}
 set cas_at [list 43.6 [expr {$top - $cas_w - 1.2}]]
-set rs_at {0.7 15.5}
-set rb_at {5.6 13.1}
+set b_lo [expr {$q1_y - 1.25}]
+set b_hi [expr {$q1_y - 0.65}]
+set rs_at [list 0.7 [expr {$b_lo - 0.2 - [lindex $rs_size 1] - 1.045}]]
+set rb_at [list 5.6 [expr {$b_lo - 0.2 - [lindex $rb_size 1] - 1.045}]]
 set hold_at [list 7.6 [expr {$q2_y - 1.66}]]
 set rc_at [list 1.0 [expr {$q2_y + 0.8}]]
 
@@ -237,23 +239,23 @@ foreach via {via2 via3 via4} {
     rect $via [expr {$plate_x + 0.1}] [expr {$vb_lo + 0.1}] [expr {$plate_x + 8.9}] [expr {$vb_hi - 0.1}]
 }
 
-# b on xcs's bottom plate, from Q1's base and the divider and bias resistors
-set b_lo [expr {$q1_y - 1.65}]
-set b_hi [expr {$q1_y - 0.65}]
-set b_x [expr {[lindex $cs_at 0] + 12.0}]
-rect metal1 $b_x $b_lo [expr {$q1_x - 3.5}] $b_hi
+# b strip, xrc's end to Q1's base
+# The far heads of xrs and xrb sit under the strip and join it on Metal2.
+set drop_x [expr {[lindex $rc_at 0] + 0.45}]
+rect metal2 $drop_x $b_lo [expr {$q1_x - 3.5}] $b_hi
+rect metal1 [expr {$q1_x - 4.5}] $b_lo [expr {$q1_x - 3.5}] $b_hi
+rect via1 [expr {$q1_x - 4.4}] [expr {$b_lo + 0.1}] [expr {$q1_x - 3.6}] [expr {$b_hi - 0.1}]
 rect metal1 [expr {$q1_x - 3.6}] [expr {$q1_y - 1.26}] [expr {$q1_x - 0.9}] [expr {$q1_y - 1.02}]
-rect metal2 $b_x $b_lo [expr {$q1_x - 3.5}] $b_hi
-rect via1 [expr {$b_x + 0.1}] [expr {$b_lo + 0.1}] [expr {$q1_x - 3.6}] [expr {$b_hi - 0.1}]
-rect via2 [expr {$b_x + 0.2}] [expr {$b_lo + 0.1}] [expr {$b_x + 1.4}] [expr {$b_hi - 0.1}]
-stack_to_m5 [expr {$b_x + 0.1}] $b_lo [expr {$b_x + 1.5}] $b_hi
 
-foreach at [list $rs_at $rb_at] size [list $rs_size $rb_size] {
-    lassign [head_x [lindex $at 0] $size] x1 x2
-    set y [far_head [lindex $at 1] $size]
-    rect via2 [expr {$x1 + 0.1}] [expr {$y + 0.055}] [expr {$x2 - 0.1}] [expr {$y + 0.315}]
-    stack_to_m5 [expr {$x1 - 0.1}] [expr {$y - 0.125}] [expr {$x2 + 0.1}] [expr {$y + 0.975}]
-}
+# b up to xcs's top plate
+# The bottom plate is tap_in, and b reaches TopMetal1 just above its top edge.
+set plate_top [expr {[lindex $cs_at 1] + $cs_w + 1.2}]
+set riser_lo [expr {$plate_top + 0.2}]
+set riser_hi [expr {$riser_lo + 1.0}]
+set riser_x [expr {$drop_x + 0.32}]
+stack_to_m5 $riser_x $riser_lo [expr {$riser_x + 2.0}] $riser_hi
+rect via5 [expr {$riser_x + 0.1}] [expr {$riser_lo + 0.1}] [expr {$riser_x + 1.9}] [expr {$riser_hi - 0.1}]
+rect metal6 [expr {[lindex $cs_at 0] + 0.8}] [expr {$plate_top - 1.0}] [expr {$riser_x + 2.32}] [expr {$riser_hi + 0.3}]
 
 # xrb's near end to vb
 lassign [head_x [lindex $rb_at 0] $rb_size] x1 x2
@@ -262,20 +264,23 @@ rect via2 [expr {$x1 + 0.1}] [expr {$y + 0.055}] [expr {$x2 - 0.1}] [expr {$y + 
 rect metal3 [expr {$x1 - 0.1}] $vb_lo [expr {$x2 + 0.1}] [expr {$y + 0.435}]
 rect via2 $x1 [expr {$vb_lo + 0.1}] $x2 [expr {$vb_hi - 0.1}]
 
-# guard rings of xrs and xrb to the gnd rail
+# guard rings of xrs and xrb to xre's
 set rb_x [lindex $rb_at 0]
 rect metal1 [expr {[lindex $rs_at 0] + [lindex $rs_size 0] + 1.04}] [expr {[lindex $rs_at 1] + 1.0}] [expr {$rb_x - 0.08}] [expr {[lindex $rs_at 1] + 1.5}]
-rect metal1 [expr {$rb_x - 0.08}] [expr {$gnd_hi - 0.5}] [expr {$rb_x + 2.2}] [expr {[lindex $rb_at 1] + 0.08}]
-rect via1 [expr {$rb_x + 0.02}] [expr {$gnd_hi - 0.4}] [expr {$rb_x + 2.1}] [expr {$gnd_hi - 0.1}]
+rect metal1 [expr {$rb_x + 2.1}] [expr {$degen_y + 0.3}] [expr {$degen_x + 0.02}] [expr {$degen_y + 0.8}]
 
-# tap_in pad and strap on TopMetal1, down to xrs's near end
-rect metal6 0.8 0 12.0 [expr {[lindex $cs_at 1] + 1.2}]
+# tap_in pad and strap on TopMetal1, onto xcs's bottom plate
+# The strap stops 1.7 um short of the top plate for TopMetal1 spacing.
+set strap_top [expr {[lindex $cs_at 1] + 0.8 - 1.7}]
+rect metal6 0.8 0 12.0 $strap_top
+rect metal5 0.8 [expr {$strap_top - 1.6}] 12.0 [expr {[lindex $cs_at 1] + 0.1}]
+rect via5 1.2 [expr {$strap_top - 1.6}] 11.6 [expr {$strap_top - 0.5}]
+
+# xrs's near end up to the bottom plate
 lassign [head_x [lindex $rs_at 0] $rs_size] x1 x2
 set y [expr {[lindex $rs_at 1] + 0.565}]
 rect via2 [expr {$x1 + 0.1}] [expr {$y + 0.055}] [expr {$x2 - 0.1}] [expr {$y + 0.315}]
 stack_to_m5 [expr {$x1 - 0.1}] [expr {$y - 0.3}] [expr {$x2 + 0.1}] [expr {$y + 0.97}]
-rect metal5 [expr {$x1 - 0.1}] [expr {$y - 0.3}] [expr {$x2 + 0.1}] [expr {$y + 0.97}]
-rect via5 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.87}]
 
 # xrc, b at the left end and bc from xcc's top plate at the right
 lassign $rc_at rc_x rc_y
@@ -283,8 +288,8 @@ set rc_lo [expr {$rc_y + 0.63}]
 set rc_hi [expr {$rc_y + [lindex $rc_size 0] + 0.49}]
 set rc_far [expr {$rc_x + [lindex $rc_size 1] + 1.045}]
 rect via2 [expr {$rc_x + 0.6}] [expr {$rc_lo + 0.07}] [expr {$rc_x + 0.9}] [expr {$rc_hi - 0.07}]
-rect metal3 [expr {$rc_x + 0.3}] $b_lo [expr {$rc_x + 1.2}] [expr {$rc_hi + 0.06}]
-stack_to_m5 [expr {$rc_x + 0.3}] $b_lo [expr {$rc_x + 1.2}] $b_hi
+rect metal3 $drop_x $b_lo [expr {$drop_x + 0.6}] [expr {$rc_hi + 0.06}]
+rect via2 [expr {$drop_x + 0.1}] [expr {$b_lo + 0.1}] [expr {$drop_x + 0.5}] [expr {$b_hi - 0.1}]
 set bc_x [expr {[lindex $cc_at 0] + 0.7}]
 set bc_y [expr {[lindex $cc_at 1] + $cc_w + 1.9}]
 rect metal6 [expr {$bc_x - 0.3}] [expr {$bc_y - 1.5}] [expr {$bc_x + 2.3}] [expr {$bc_y + 1.4}]

@@ -1,6 +1,7 @@
 # pulda power-down block
 set out [file normalize [file dirname [info script]]/../build/layout]
-foreach name {power_down rhigh_power_down rppd_power_down} {
+foreach name {power_down rhigh_power_down_top rhigh_power_down_bottom rppd_power_down_top
+        rppd_power_down_bottom} {
     file delete -force $out/$name.mag
 }
 file delete -force $out/power_down.gds
@@ -13,6 +14,8 @@ set kind_gap 1.7
 set wide_pitch 1.1
 set track_pitch 0.5
 set passive_gap 2.0
+set mim_row 0.5
+set mim_gap 0.6
 set edge_margin 2.0
 # The channel starts just above the tallest device, the 6 um hv PMOS.
 set channel 8.0
@@ -65,11 +68,12 @@ proc rise {net x y {width 0.2}} {
     dict lappend ::spans $net $x
 }
 
-# Metal4 at (x, y) down to the net's track
+# Metal4 from (x, y) to the net's track
 proc drop {net x y} {
-    set bottom [track_y $net]
-    rect metal4 [expr {$x - 0.1}] [expr {$bottom - 0.145}] [expr {$x + 0.1}] $y
-    rect via3 [expr {$x - 0.1}] [expr {$bottom - 0.1}] [expr {$x + 0.1}] [expr {$bottom + 0.1}]
+    set track [track_y $net]
+    rect metal4 [expr {$x - 0.1}] [expr {min($y, $track - 0.145)}] \
+        [expr {$x + 0.1}] [expr {max($y, $track + 0.145)}]
+    rect via3 [expr {$x - 0.1}] [expr {$track - 0.1}] [expr {$x + 0.1}] [expr {$track + 0.1}]
     dict lappend ::spans $net $x
 }
 
@@ -102,9 +106,15 @@ proc mos {name model w_total l nf body source drain gate args} {
     rise $body $x [expr {$ring_h + 0.025}]
 
     # We widen the bottom gate strap, which alone is under Metal1's minimum area on a short device.
-    rect metal1 [expr {$x + 0.51}] 0.265 [expr {$x + 0.51 + $nf * $pitch}] 0.475
+    # A narrow device has no room above its strips, so its vias and ties sit between the gate
+    # straps and its bottom strap stays as drawn.
+    set narrow [expr {$w < 0.5}]
+    if {!$narrow} {
+        rect metal1 [expr {$x + 0.51}] 0.265 [expr {$x + 0.51 + $nf * $pitch}] 0.475
+    }
 
     set strip_mid [expr {(0.66 + $w + 0.52) / 2.0}]
+    set tie [expr {$narrow ? 0.1 : 0.14}]
     set low_strips {}
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$x + 0.51 + $k * $pitch}]
@@ -112,13 +122,17 @@ proc mos {name model w_total l nf body source drain gate args} {
         dict set ::strips $name.$k $sx
         if {$net eq $body} {
             if {$k == 0} {
-                rect metal1 $x [expr {$strip_mid - 0.14}] $sx [expr {$strip_mid + 0.14}]
+                rect metal1 $x [expr {$strip_mid - $tie}] $sx [expr {$strip_mid + $tie}]
             } elseif {$k == $nf} {
-                rect metal1 $sx [expr {$strip_mid - 0.14}] [expr {$x + $ring_w}] [expr {$strip_mid + 0.14}]
+                rect metal1 $sx [expr {$strip_mid - $tie}] [expr {$x + $ring_w}] [expr {$strip_mid + $tie}]
             }
             if {$nf > 2} {lappend low_strips $sx}
         } elseif {$net in [dict get $options low]} {
             lappend low_strips $sx
+        } elseif {$narrow} {
+            # The landing runs into the channel, as the strip alone is under Metal1's minimum area.
+            rect metal1 [expr {$sx - 0.45}] [expr {$strip_mid - 0.105}] [expr {$sx + 0.145}] [expr {$strip_mid + 0.105}]
+            rise $net $sx $strip_mid [dict get $options stub]
         } else {
             rise $net $sx [expr {$w + 0.375}] [dict get $options stub]
         }
@@ -221,6 +235,32 @@ proc place_resistor {cell drawn nets} {
     set ::cursor [expr {$::cursor + $width + $::passive_gap}]
 }
 
+# Square MIM at (x, y), both plates up to their tracks on Metal4. The top plate comes down
+# through a Metal5 island just above the bottom plate.
+proc mim {name side top bottom x y} {
+    set plate [expr {$side + 1.2}]
+    box $x $y $x $y
+    magic::gencell sg13g2::cap_cmim $name w $side l $side m 1
+    set xc [expr {$x + $plate / 2.0}]
+    set yc [expr {$y + $plate + 0.8}]
+    rect metal6 [expr {$xc - 0.82}] [expr {$y + $plate - 1}] [expr {$xc + 0.82}] [expr {$yc + 0.7}]
+    rect metal5 [expr {$xc - 0.5}] [expr {$yc - 0.5}] [expr {$xc + 0.5}] [expr {$yc + 0.5}]
+    rect via5 [expr {$xc - 0.31}] [expr {$yc - 0.31}] [expr {$xc + 0.31}] [expr {$yc + 0.31}]
+    rect via4 [expr {$xc - 0.1}] [expr {$yc - 0.1}] [expr {$xc + 0.1}] [expr {$yc + 0.1}]
+    drop $top $xc [expr {$yc - 0.15}]
+    set xb [expr {$x + 0.3}]
+    set yb [expr {$y + $plate - 0.3}]
+    rect via4 [expr {$xb - 0.1}] [expr {$yb - 0.1}] [expr {$xb + 0.1}] [expr {$yb + 0.1}]
+    drop $bottom $xb [expr {$yb - 0.15}]
+}
+
+# power-up capacitors of one shifter, side by side from the device at its left end
+proc mim_pair {prefix side q q_n first} {
+    set x [lindex [dict get $::devices $first] 0]
+    mim xc${prefix}_low $side $q gnd $x $::mim_row
+    mim xc${prefix}_high $side $q_n vcc [expr {$x + $side + 1.2 + $::mim_gap}] $::mim_row
+}
+
 load power_down
 set spans {}
 set devices {}
@@ -250,6 +290,8 @@ mos xmen_inn sg13_lv_nmos 0.74 0.13 1 gnd gnd bias_en_n bias_en
 skip $kind_gap
 mos xmen_n1 sg13_hv_nmos 6 0.45 2 gnd gnd en_q_n bias_en
 mos xmen_n2 sg13_hv_nmos 6 0.45 2 gnd gnd en_q bias_en_n
+mos xmen_k1 sg13_hv_nmos 0.3 2 1 gnd gnd en_q en_q_n gate_at mid
+mos xmen_k2 sg13_hv_nmos 0.3 2 1 gnd gnd en_q_n en_q gate_at mid
 mos xmen_an sg13_hv_nmos 0.5 0.45 1 gnd gnd en_a en_q
 mos xmen_bn sg13_hv_nmos 3 0.45 1 gnd gnd en_hv en_a
 mos xmen_cn sg13_hv_nmos 0.5 0.45 1 gnd gnd en_c en_q_n
@@ -271,6 +313,8 @@ mos xmst_cp sg13_hv_pmos 1 0.4 1 vcc vcc st_c st_q_n
 skip $kind_gap
 mos xmst_n1 sg13_hv_nmos 6 0.45 2 gnd gnd st_q_n start
 mos xmst_n2 sg13_hv_nmos 6 0.45 2 gnd gnd st_q start_n
+mos xmst_k1 sg13_hv_nmos 0.3 2 1 gnd gnd st_q st_q_n gate_at mid
+mos xmst_k2 sg13_hv_nmos 0.3 2 1 gnd gnd st_q_n st_q gate_at mid
 mos xmst_an sg13_hv_nmos 0.5 0.45 1 gnd gnd st_a st_q
 mos xmst_bn sg13_hv_nmos 2 0.45 1 gnd gnd start_hv st_a
 mos xmst_cn sg13_hv_nmos 0.5 0.45 1 gnd gnd st_c st_q_n
@@ -286,6 +330,8 @@ mos xmcs_inn sg13_lv_nmos 0.74 0.13 1 gnd gnd cascode_n cascode
 skip $kind_gap
 mos xmcs_n1 sg13_hv_nmos 6 0.45 2 gnd gnd cs_q_n cascode
 mos xmcs_n2 sg13_hv_nmos 6 0.45 2 gnd gnd cs_q cascode_n
+mos xmcs_k1 sg13_hv_nmos 0.3 2 1 gnd gnd cs_q cs_q_n gate_at mid
+mos xmcs_k2 sg13_hv_nmos 0.3 2 1 gnd gnd cs_q_n cs_q gate_at mid
 mos xmcs_an sg13_hv_nmos 0.5 0.45 1 gnd gnd cs_a cs_q
 mos xmcs_bn sg13_hv_nmos 2 0.45 1 gnd gnd cascode_hv cs_a
 mos xmcs_cn sg13_hv_nmos 0.5 0.45 1 gnd gnd cs_c cs_q_n
@@ -315,19 +361,41 @@ well xmen_p1 xmst_cp 0.77
 well xmst_inp xmcs_inp 0.46
 well xmcs_p1 xmcas 0.77
 
-# vhold divider and its 20 kohm holder
-set hold [resistor rhigh_power_down xres 0.5 47 9]
-set switch [resistor rppd_power_down pres 0.5 19 0]
-set cursor 0
-place_resistor rhigh_power_down $hold {vcc vhold}
-place_resistor rhigh_power_down $hold {vhold gnd}
-place_resistor rppd_power_down $switch {vh_top vhold}
-place_resistor rppd_power_down $switch {vhold vh_bottom}
+# shifter power-up capacitors
+mim_pair en 4 en_q en_q_n xmen_n1
+mim_pair st 4 st_q st_q_n xmst_n1
+mim_pair cs 4 cs_q cs_q_n xmcs_n1
 
-# vhold capacitor over the right end of the row. Both plates come down at tabs on its
-# left, where the gnd and vhold tracks run. The vhold tab sits below the resistors' stubs.
+# vhold divider and its 20 kohm holder
+set cursor 0
+place_resistor rhigh_power_down_top [resistor rhigh_power_down_top xres 0.5 47 9] {vcc vhold}
+place_resistor rhigh_power_down_bottom [resistor rhigh_power_down_bottom xres 0.5 51 9] {vhold gnd}
+place_resistor rppd_power_down_top [resistor rppd_power_down_top pres 0.5 19 0] {vh_top vhold}
+place_resistor rppd_power_down_bottom [resistor rppd_power_down_bottom pres 0.5 20.6 0] {vhold vh_bottom}
+
+# vcc to vhold capacitor over the left end of the row. Its plates come down at tabs past
+# its left edge, vcc from the top plate through a Metal5 island.
 # The generator stops a cmim at 30 um a side, so we lift its limit (the deck allows 75).
 set cap_side 36
+box 0 0 0 0
+magic::gencell sg13g2::cap_cmim xchold_top w $cap_side l $cap_side wmax $cap_side lmax $cap_side m 1
+set y [track_y vcc]
+rect metal6 -1.8 [expr {$y - 1}] 1 [expr {$y + 1}]
+rect metal5 -1.4 [expr {$y - 0.55}] -0.3 [expr {$y + 0.55}]
+rect via5 -1.16 [expr {$y - 0.31}] -0.54 [expr {$y + 0.31}]
+foreach layer {via4 via3} {
+    rect $layer -1.15 [expr {$y - 0.3}] -0.55 [expr {$y + 0.3}]
+}
+dict lappend spans vcc -0.85
+set y [track_y vhold]
+rect metal5 -1.2 [expr {$y - 0.6}] 0.2 [expr {$y + 0.6}]
+rect via4 -1 [expr {$y - 0.3}] -0.4 [expr {$y + 0.3}]
+rect via3 -0.8 [expr {$y - 0.1}] -0.6 [expr {$y + 0.1}]
+dict lappend spans vhold -0.7
+
+# vhold to gnd capacitor over the right end of the row. Both plates come down at tabs on
+# its left, where the gnd and vhold tracks run. The vhold tab sits below the resistors' stubs.
+set cap_side 34.6
 set cap_x [expr {$row_end - $cap_side - 1.2}]
 box $cap_x 0 $cap_x 0
 magic::gencell sg13g2::cap_cmim xchold w $cap_side l $cap_side wmax $cap_side lmax $cap_side m 1
