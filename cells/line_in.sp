@@ -22,9 +22,9 @@ l45 t4 n45 88.5p
 r45 n45 t5 0.742
 
 * tap pads, 30 fF beside the 41 fF cell input
-xc1 t1 gnd cap_cmim w=3.9u l=3.9u
-xc2 t2 gnd cap_cmim w=3.9u l=3.9u
-xc3 t3 gnd cap_cmim w=3.9u l=3.9u
-xc4 t4 gnd cap_cmim w=3.9u l=3.9u
+xc1 t1 gnd cap_cmim w=2.9u l=2.9u
+xc2 t2 gnd cap_cmim w=2.9u l=2.9u
+xc3 t3 gnd cap_cmim w=2.9u l=2.9u
+xc4 t4 gnd cap_cmim w=2.9u l=2.9u
 
 .ends line_in

@@ -22,9 +22,9 @@ l45 t4 n45 88.5p
 r45 n45 t5 0.742
 
 * tap pads, 60 fF beside the 11 fF Q2 collector
-xc1 t1 gnd cap_cmim w=6.2u l=6.2u
-xc2 t2 gnd cap_cmim w=6.2u l=6.2u
-xc3 t3 gnd cap_cmim w=6.2u l=6.2u
-xc4 t4 gnd cap_cmim w=6.2u l=6.2u
+xc1 t1 gnd cap_cmim w=5.97u l=5.97u
+xc2 t2 gnd cap_cmim w=5.97u l=5.97u
+xc3 t3 gnd cap_cmim w=5.97u l=5.97u
+xc4 t4 gnd cap_cmim w=5.97u l=5.97u
 
 .ends line_out
