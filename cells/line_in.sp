@@ -21,7 +21,7 @@ r34 n34 t4 1.483
 l45 t4 n45 88.5p
 r45 n45 t5 0.742
 
-* tap pads, 30 fF beside the 41 fF cell input
+* tap pads, 15 fF beside the cell input and its drawn tap
 xc1 t1 gnd cap_cmim w=2.9u l=2.9u
 xc2 t2 gnd cap_cmim w=2.9u l=2.9u
 xc3 t3 gnd cap_cmim w=2.9u l=2.9u

@@ -21,10 +21,10 @@ r34 n34 t4 1.483
 l45 t4 n45 88.5p
 r45 n45 t5 0.742
 
-* tap pads, 60 fF beside the 11 fF Q2 collector
-xc1 t1 gnd cap_cmim w=5.97u l=5.97u
-xc2 t2 gnd cap_cmim w=5.97u l=5.97u
-xc3 t3 gnd cap_cmim w=5.97u l=5.97u
-xc4 t4 gnd cap_cmim w=5.97u l=5.97u
+* tap pads, 48 fF beside the Q2 collector and its drawn tap
+xc1 t1 gnd cap_cmim w=5.4u l=5.4u
+xc2 t2 gnd cap_cmim w=5.4u l=5.4u
+xc3 t3 gnd cap_cmim w=5.4u l=5.4u
+xc4 t4 gnd cap_cmim w=5.4u l=5.4u
 
 .ends line_out
