@@ -42,9 +42,9 @@ xmngoff ng en_hv_n gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.
 * vcasr sits a PTAT drop below vcc, just under the cells' collector level, so Q2 carries
 * about one VBE plus 0.1 V. The cells' vcas rail joins it through a switch in the
 * power-down block. The header lets go of vcasr in power-down.
-* The header turns on through 4 kohm, over a few ns, so that vcasr does not run ahead of the
+* The header turns on through 2 kohm, over a few ns, so that vcasr does not run ahead of the
 * replica's current at wake-up. Ahead of it, the replica's Q1 saw 1.57 V (ss, 0 C, 2.625 V).
-xrvgate en_hv_n hgate gnd rppd w=0.5u l=8u b=0
+xrvgate en_hv_n hgate gnd rppd w=0.5u l=4u b=0
 xmvhead hv hgate vcc vcc sg13_hv_pmos w=600u l=0.5u ng=30 ad=102p as=102p pd=620u ps=620u m=1
 xrvcas hv vcasr gnd rppd w=4u l=3.2u b=0
 xmnv vcasr ng gnd gnd sg13_hv_nmos w=15u l=1u ng=1 ad=5.1p as=5.1p pd=30.7u ps=30.7u m=10

@@ -11,12 +11,11 @@ xmen_p1 en_q_n en_q vcc vcc sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p 
 xmen_p2 en_q en_q_n vcc vcc sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 * en keepers and power-up preference
 * With vdd_core down, neither input NMOS conducts and the PMOS pair alone holds only its high
-* side. Weak NMOS keepers make a full latch, and the capacitors settle it in power-down
+* side. Weak NMOS keepers make a full latch, and the capacitor settles it in power-down
 * (en_q low) as vcc comes up.
 xmen_k1 en_q en_q_n gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u m=1
 xmen_k2 en_q_n en_q gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u m=1
-xcen_low en_q gnd cap_cmim w=4u l=4u
-xcen_high en_q_n vcc cap_cmim w=4u l=4u
+xcen_high en_q_n vcc cap_cmim w=3u l=3u
 
 * en_hv and en_hv_n buffers
 xmen_ap en_a en_q vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
@@ -37,12 +36,11 @@ xmst_p1 st_q_n st_q vcc vcc sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p 
 xmst_p2 st_q st_q_n vcc vcc sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 * st keepers and power-up preference
 * With vdd_core down, neither input NMOS conducts and the PMOS pair alone holds only its high
-* side. Weak NMOS keepers make a full latch, and the capacitors settle it in power-down
+* side. Weak NMOS keepers make a full latch, and the capacitor settles it in power-down
 * (st_q low) as vcc comes up.
 xmst_k1 st_q st_q_n gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u m=1
 xmst_k2 st_q_n st_q gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u m=1
-xcst_low st_q gnd cap_cmim w=4u l=4u
-xcst_high st_q_n vcc cap_cmim w=4u l=4u
+xcst_high st_q_n vcc cap_cmim w=3u l=3u
 
 * start_hv buffer, with a matching dummy stage on st_q_n
 xmst_ap st_a st_q vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
@@ -61,12 +59,11 @@ xmcs_p1 cs_q_n cs_q vcc vcc sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p 
 xmcs_p2 cs_q cs_q_n vcc vcc sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 * cs keepers and power-up preference
 * With vdd_core down, neither input NMOS conducts and the PMOS pair alone holds only its high
-* side. Weak NMOS keepers make a full latch, and the capacitors settle it in power-down
+* side. Weak NMOS keepers make a full latch, and the capacitor settles it in power-down
 * (cs_q low) as vcc comes up.
 xmcs_k1 cs_q cs_q_n gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u m=1
 xmcs_k2 cs_q_n cs_q gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u m=1
-xccs_low cs_q gnd cap_cmim w=4u l=4u
-xccs_high cs_q_n vcc cap_cmim w=4u l=4u
+xccs_high cs_q_n vcc cap_cmim w=3u l=3u
 
 * cascode_hv and cascode_hv_n buffers
 xmcs_ap cs_a cs_q vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1

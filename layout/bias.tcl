@@ -351,7 +351,7 @@ mos hv_pmos xmgoff 2 0.5 1 {g en_hv vcc} vcc
 mos hv_pmos xmtgoff 2 0.5 1 {tgate en_hv vcc} vcc
 
 # The gate resistor sits in the MOS row, beside the header, to keep hgate short.
-res rppd xrvgate 0.5 8 {en_hv_n hgate}
+res rppd xrvgate 0.5 4 {en_hv_n hgate}
 mos hv_pmos xmvhead 600 0.5 30 {hv hgate vcc} vcc
 mos hv_pmos xmtsrc 576 0.5 36 {tcol tgate vcc} vcc
 mos hv_pmos xmlhead 200 0.5 10 {hl en_hv_n vcc} vcc

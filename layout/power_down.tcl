@@ -15,7 +15,6 @@ set wide_pitch 1.1
 set track_pitch 0.5
 set passive_gap 2.0
 set mim_row 0.5
-set mim_gap 0.6
 set edge_margin 2.0
 # The channel starts just above the tallest device, the 6 um hv PMOS.
 set channel 8.0
@@ -254,11 +253,10 @@ proc mim {name side top bottom x y} {
     drop $bottom $xb [expr {$yb - 0.15}]
 }
 
-# power-up capacitors of one shifter, side by side from the device at its left end
-proc mim_pair {prefix side q q_n first} {
+# power-up capacitor of one shifter, from the device at its left end
+proc mim_preference {prefix side q_n first} {
     set x [lindex [dict get $::devices $first] 0]
-    mim xc${prefix}_low $side $q gnd $x $::mim_row
-    mim xc${prefix}_high $side $q_n vcc [expr {$x + $side + 1.2 + $::mim_gap}] $::mim_row
+    mim xc${prefix}_high $side $q_n vcc $x $::mim_row
 }
 
 load power_down
@@ -362,9 +360,9 @@ well xmst_inp xmcs_inp 0.46
 well xmcs_p1 xmcas 0.77
 
 # shifter power-up capacitors
-mim_pair en 4 en_q en_q_n xmen_n1
-mim_pair st 4 st_q st_q_n xmst_n1
-mim_pair cs 4 cs_q cs_q_n xmcs_n1
+mim_preference en 3 en_q_n xmen_n1
+mim_preference st 3 st_q_n xmst_n1
+mim_preference cs 3 cs_q_n xmcs_n1
 
 # vhold divider and its 20 kohm holder
 set cursor 0
