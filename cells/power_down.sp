@@ -2,13 +2,13 @@
 .subckt power_down vcc vdd_core gnd bias_en start cascode clamp en_lv en_hv en_hv_n start_hv on vcasr vcas vhold
 
 * bias_en level shifter
-* Input NMOS are ten times the PMOS width, so the shifter still flips at vdd_core 1.08 V, ss, 0 C.
+* Input NMOS are thirteen times the PMOS width, so the shifter flips within a clock cycle at vdd_core 1.08 V.
 xmen_inp bias_en_n bias_en vdd_core vdd_core sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u m=1
 xmen_inn bias_en_n bias_en gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u m=1
-xmen_n1 en_q_n bias_en gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u m=1
-xmen_n2 en_q bias_en_n gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u m=1
-xmen_p1 en_q_n en_q vcc vcc sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
-xmen_p2 en_q en_q_n vcc vcc sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
+xmen_n1 en_q_n bias_en gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.28p as=3.18p pd=13.52u ps=16.74u m=1
+xmen_n2 en_q bias_en_n gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.28p as=3.18p pd=13.52u ps=16.74u m=1
+xmen_p1 en_q_n en_q vcc vcc sg13_hv_pmos w=0.9u l=0.4u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u m=1
+xmen_p2 en_q en_q_n vcc vcc sg13_hv_pmos w=0.9u l=0.4u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u m=1
 * en keepers and power-up preference
 * With vdd_core down, neither input NMOS conducts and the PMOS pair alone holds only its high
 * side. Weak NMOS keepers make a full latch, and the capacitor settles it in power-down
@@ -18,22 +18,22 @@ xmen_k2 en_q_n en_q gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.2
 xcen_high en_q_n vcc cap_cmim w=3u l=3u
 
 * en_hv and en_hv_n buffers
-xmen_ap en_a en_q vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-xmen_an en_a en_q gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
+xmen_ap en_a en_q vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+xmen_an en_a en_q gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 xmen_bp en_hv en_a vcc vcc sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 xmen_bn en_hv en_a gnd gnd sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1
-xmen_cp en_c en_q_n vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-xmen_cn en_c en_q_n gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
+xmen_cp en_c en_q_n vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+xmen_cn en_c en_q_n gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 xmen_dp en_hv_n en_c vcc vcc sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 xmen_dn en_hv_n en_c gnd gnd sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1
 
 * start level shifter
 xmst_inp start_n start vdd_core vdd_core sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u m=1
 xmst_inn start_n start gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u m=1
-xmst_n1 st_q_n start gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u m=1
-xmst_n2 st_q start_n gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u m=1
-xmst_p1 st_q_n st_q vcc vcc sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
-xmst_p2 st_q st_q_n vcc vcc sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
+xmst_n1 st_q_n start gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.28p as=3.18p pd=13.52u ps=16.74u m=1
+xmst_n2 st_q start_n gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.28p as=3.18p pd=13.52u ps=16.74u m=1
+xmst_p1 st_q_n st_q vcc vcc sg13_hv_pmos w=0.9u l=0.4u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u m=1
+xmst_p2 st_q st_q_n vcc vcc sg13_hv_pmos w=0.9u l=0.4u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u m=1
 * st keepers and power-up preference
 * With vdd_core down, neither input NMOS conducts and the PMOS pair alone holds only its high
 * side. Weak NMOS keepers make a full latch, and the capacitor settles it in power-down
@@ -43,20 +43,20 @@ xmst_k2 st_q_n st_q gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.2
 xcst_high st_q_n vcc cap_cmim w=3u l=3u
 
 * start_hv buffer, with a matching dummy stage on st_q_n
-xmst_ap st_a st_q vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-xmst_an st_a st_q gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
+xmst_ap st_a st_q vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+xmst_an st_a st_q gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 xmst_bp start_hv st_a vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 xmst_bn start_hv st_a gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-xmst_cp st_c st_q_n vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-xmst_cn st_c st_q_n gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
+xmst_cp st_c st_q_n vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+xmst_cn st_c st_q_n gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 
 * cascode level shifter
 xmcs_inp cascode_n cascode vdd_core vdd_core sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u m=1
 xmcs_inn cascode_n cascode gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u m=1
-xmcs_n1 cs_q_n cascode gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u m=1
-xmcs_n2 cs_q cascode_n gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u m=1
-xmcs_p1 cs_q_n cs_q vcc vcc sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
-xmcs_p2 cs_q cs_q_n vcc vcc sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
+xmcs_n1 cs_q_n cascode gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.28p as=3.18p pd=13.52u ps=16.74u m=1
+xmcs_n2 cs_q cascode_n gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.28p as=3.18p pd=13.52u ps=16.74u m=1
+xmcs_p1 cs_q_n cs_q vcc vcc sg13_hv_pmos w=0.9u l=0.4u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u m=1
+xmcs_p2 cs_q cs_q_n vcc vcc sg13_hv_pmos w=0.9u l=0.4u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u m=1
 * cs keepers and power-up preference
 * With vdd_core down, neither input NMOS conducts and the PMOS pair alone holds only its high
 * side. Weak NMOS keepers make a full latch, and the capacitor settles it in power-down
@@ -66,12 +66,12 @@ xmcs_k2 cs_q_n cs_q gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.2
 xccs_high cs_q_n vcc cap_cmim w=3u l=3u
 
 * cascode_hv and cascode_hv_n buffers
-xmcs_ap cs_a cs_q vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-xmcs_an cs_a cs_q gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
+xmcs_ap cs_a cs_q vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+xmcs_an cs_a cs_q gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 xmcs_bp cascode_hv cs_a vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 xmcs_bn cascode_hv cs_a gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-xmcs_cp cs_c cs_q_n vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-xmcs_cn cs_c cs_q_n gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
+xmcs_cp cs_c cs_q_n vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+xmcs_cn cs_c cs_q_n gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 xmcs_dp cascode_hv_n cs_c vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 xmcs_dn cascode_hv_n cs_c gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 

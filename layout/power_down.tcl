@@ -286,36 +286,36 @@ mos xmen_inp sg13_lv_pmos 1.12 0.13 1 vdd_core vdd_core bias_en_n bias_en
 skip $kind_gap
 mos xmen_inn sg13_lv_nmos 0.74 0.13 1 gnd gnd bias_en_n bias_en
 skip $kind_gap
-mos xmen_n1 sg13_hv_nmos 6 0.45 2 gnd gnd en_q_n bias_en
-mos xmen_n2 sg13_hv_nmos 6 0.45 2 gnd gnd en_q bias_en_n
+mos xmen_n1 sg13_hv_nmos 12 0.45 4 gnd gnd en_q_n bias_en
+mos xmen_n2 sg13_hv_nmos 12 0.45 4 gnd gnd en_q bias_en_n
 mos xmen_k1 sg13_hv_nmos 0.3 2 1 gnd gnd en_q en_q_n gate_at mid
 mos xmen_k2 sg13_hv_nmos 0.3 2 1 gnd gnd en_q_n en_q gate_at mid
-mos xmen_an sg13_hv_nmos 0.5 0.45 1 gnd gnd en_a en_q
+mos xmen_an sg13_hv_nmos 1 0.45 1 gnd gnd en_a en_q
 mos xmen_bn sg13_hv_nmos 3 0.45 1 gnd gnd en_hv en_a
-mos xmen_cn sg13_hv_nmos 0.5 0.45 1 gnd gnd en_c en_q_n
+mos xmen_cn sg13_hv_nmos 1 0.45 1 gnd gnd en_c en_q_n
 mos xmen_dn sg13_hv_nmos 3 0.45 1 gnd gnd en_hv_n en_c
 skip $kind_gap
-mos xmen_p1 sg13_hv_pmos 0.6 0.4 1 vcc vcc en_q_n en_q
-mos xmen_p2 sg13_hv_pmos 0.6 0.4 1 vcc vcc en_q en_q_n
-mos xmen_ap sg13_hv_pmos 1 0.4 1 vcc vcc en_a en_q
+mos xmen_p1 sg13_hv_pmos 0.9 0.4 1 vcc vcc en_q_n en_q
+mos xmen_p2 sg13_hv_pmos 0.9 0.4 1 vcc vcc en_q en_q_n
+mos xmen_ap sg13_hv_pmos 2 0.4 1 vcc vcc en_a en_q
 mos xmen_bp sg13_hv_pmos 6 0.4 1 vcc vcc en_hv en_a
-mos xmen_cp sg13_hv_pmos 1 0.4 1 vcc vcc en_c en_q_n
+mos xmen_cp sg13_hv_pmos 2 0.4 1 vcc vcc en_c en_q_n
 mos xmen_dp sg13_hv_pmos 6 0.4 1 vcc vcc en_hv_n en_c
 
 # start level shifter and buffer
-mos xmst_p1 sg13_hv_pmos 0.6 0.4 1 vcc vcc st_q_n st_q
-mos xmst_p2 sg13_hv_pmos 0.6 0.4 1 vcc vcc st_q st_q_n
-mos xmst_ap sg13_hv_pmos 1 0.4 1 vcc vcc st_a st_q
+mos xmst_p1 sg13_hv_pmos 0.9 0.4 1 vcc vcc st_q_n st_q
+mos xmst_p2 sg13_hv_pmos 0.9 0.4 1 vcc vcc st_q st_q_n
+mos xmst_ap sg13_hv_pmos 2 0.4 1 vcc vcc st_a st_q
 mos xmst_bp sg13_hv_pmos 4 0.4 1 vcc vcc start_hv st_a
-mos xmst_cp sg13_hv_pmos 1 0.4 1 vcc vcc st_c st_q_n
+mos xmst_cp sg13_hv_pmos 2 0.4 1 vcc vcc st_c st_q_n
 skip $kind_gap
-mos xmst_n1 sg13_hv_nmos 6 0.45 2 gnd gnd st_q_n start
-mos xmst_n2 sg13_hv_nmos 6 0.45 2 gnd gnd st_q start_n
+mos xmst_n1 sg13_hv_nmos 12 0.45 4 gnd gnd st_q_n start
+mos xmst_n2 sg13_hv_nmos 12 0.45 4 gnd gnd st_q start_n
 mos xmst_k1 sg13_hv_nmos 0.3 2 1 gnd gnd st_q st_q_n gate_at mid
 mos xmst_k2 sg13_hv_nmos 0.3 2 1 gnd gnd st_q_n st_q gate_at mid
-mos xmst_an sg13_hv_nmos 0.5 0.45 1 gnd gnd st_a st_q
+mos xmst_an sg13_hv_nmos 1 0.45 1 gnd gnd st_a st_q
 mos xmst_bn sg13_hv_nmos 2 0.45 1 gnd gnd start_hv st_a
-mos xmst_cn sg13_hv_nmos 0.5 0.45 1 gnd gnd st_c st_q_n
+mos xmst_cn sg13_hv_nmos 1 0.45 1 gnd gnd st_c st_q_n
 skip $kind_gap
 mos xmst_inn sg13_lv_nmos 0.74 0.13 1 gnd gnd start_n start
 skip $kind_gap
@@ -326,20 +326,20 @@ mos xmcs_inp sg13_lv_pmos 1.12 0.13 1 vdd_core vdd_core cascode_n cascode
 skip $kind_gap
 mos xmcs_inn sg13_lv_nmos 0.74 0.13 1 gnd gnd cascode_n cascode
 skip $kind_gap
-mos xmcs_n1 sg13_hv_nmos 6 0.45 2 gnd gnd cs_q_n cascode
-mos xmcs_n2 sg13_hv_nmos 6 0.45 2 gnd gnd cs_q cascode_n
+mos xmcs_n1 sg13_hv_nmos 12 0.45 4 gnd gnd cs_q_n cascode
+mos xmcs_n2 sg13_hv_nmos 12 0.45 4 gnd gnd cs_q cascode_n
 mos xmcs_k1 sg13_hv_nmos 0.3 2 1 gnd gnd cs_q cs_q_n gate_at mid
 mos xmcs_k2 sg13_hv_nmos 0.3 2 1 gnd gnd cs_q_n cs_q gate_at mid
-mos xmcs_an sg13_hv_nmos 0.5 0.45 1 gnd gnd cs_a cs_q
+mos xmcs_an sg13_hv_nmos 1 0.45 1 gnd gnd cs_a cs_q
 mos xmcs_bn sg13_hv_nmos 2 0.45 1 gnd gnd cascode_hv cs_a
-mos xmcs_cn sg13_hv_nmos 0.5 0.45 1 gnd gnd cs_c cs_q_n
+mos xmcs_cn sg13_hv_nmos 1 0.45 1 gnd gnd cs_c cs_q_n
 mos xmcs_dn sg13_hv_nmos 2 0.45 1 gnd gnd cascode_hv_n cs_c
 skip $kind_gap
-mos xmcs_p1 sg13_hv_pmos 0.6 0.4 1 vcc vcc cs_q_n cs_q
-mos xmcs_p2 sg13_hv_pmos 0.6 0.4 1 vcc vcc cs_q cs_q_n
-mos xmcs_ap sg13_hv_pmos 1 0.4 1 vcc vcc cs_a cs_q
+mos xmcs_p1 sg13_hv_pmos 0.9 0.4 1 vcc vcc cs_q_n cs_q
+mos xmcs_p2 sg13_hv_pmos 0.9 0.4 1 vcc vcc cs_q cs_q_n
+mos xmcs_ap sg13_hv_pmos 2 0.4 1 vcc vcc cs_a cs_q
 mos xmcs_bp sg13_hv_pmos 4 0.4 1 vcc vcc cascode_hv cs_a
-mos xmcs_cp sg13_hv_pmos 1 0.4 1 vcc vcc cs_c cs_q_n
+mos xmcs_cp sg13_hv_pmos 2 0.4 1 vcc vcc cs_c cs_q_n
 mos xmcs_dp sg13_hv_pmos 4 0.4 1 vcc vcc cascode_hv_n cs_c
 
 # vcas switch, hold and vhold divider switches
