@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 LAYOUT := termination gain_cell bias power_down
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typ corners mc test rtl plots clean layout gds
+.PHONY: all typ typ_schematic corners mc test rtl plots clean layout gds
 
 all: typ
 
@@ -18,13 +18,17 @@ build/rtl/seq: rtl/seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-typ: rtl
+# the benches simulate the drawn blocks' extraction; typ_schematic runs the same on the schematics
+typ: rtl gds
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/typ
 
-corners: rtl
+typ_schematic: rtl
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --schematic --out build/typ_schematic
+
+corners: rtl gds
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 --out build/corners
 
-mc: rtl
+mc: rtl gds
 	signoff sim $(CONFIG) sparam --corner tt --samples 20 --out build/mc
 
 # drawn core: the kit's HBT PCells, one Magic script a block, resistor markers, then sign-off
@@ -42,8 +46,10 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py build/layout/npn/stamp
 	$(MAGIC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
 
-plots:
+plots: gds
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plots.py
+	$(PYTHON_EXE) layout/render.py
 
 test:
 	$(PYTHON) -m pytest -q tests

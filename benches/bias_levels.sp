@@ -6,11 +6,13 @@ ven_hv en_hv 0 pwl(0 0 10n 0 10.2n {vdd})
 ven_hv_n en_hv_n 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
 vstart start_hv 0 pwl(0 0 10n 0 10.2n {vdd} 14n {vdd} 14.2n 0)
 
-* four cells' base current on vb, the cells' cascode bases on vcasr, no DC on vterm
+* four cells' base current on vb, no DC on vterm
 ibase vb 0 70u
-cvcas vcasr 0 4p
+* the power-down block's join switch and the cells' cascode rail
+rjoin vcasr vcas 100
+cvcas vcas 0 4p
 
-xdut vcc 0 en_lv en_hv en_hv_n start_hv vb vcasr vterm bias
+xdut vcc 0 en_lv en_hv en_hv_n start_hv vb vcasr vcas vterm bias
 
 .options method=gear reltol=1e-4
 .control

@@ -23,16 +23,17 @@ xdut in out vcc vdd_core vdd_seq 0 clk rst_n en ready pulda
 xnext ready_load ready vdd_drv 0 sg13g2_inv_1
 
 * 10 uA into the cascode bases after the current is taken reads their resistance to ground,
-* settled 200 ns on (over five time constants), and the time constant itself
-ivcas 0 xdut.xamp.xcore.vcas pwl(0 0 410n 0 410.1n 10u)
+* settled 180 ns on (over five time constants at every corner), and the time constant itself
+ivcas 0 xdut.xamp.xcore.vcas pwl(0 0 200n 0 200.1n 10u)
 
-.options method=gear reltol=1e-4
+.options method=gear
 .control
 set num_threads=1
-tran 20p 610n
-meas tran i_vcc avg i(vcc) from=300n to=400n
-meas tran i_core avg i(vcore) from=300n to=400n
-meas tran i_seq avg i(vseq) from=300n to=400n
+* steps up to 500 ps between the clock's edges; nothing else moves in power-down
+tran 20p 380n 0 500p
+meas tran i_vcc avg i(vcc) from=150n to=200n
+meas tran i_core avg i(vcore) from=150n to=200n
+meas tran i_seq avg i(vseq) from=150n to=200n
 let ipd_ua = -(i_vcc + i_core + i_seq) * 1e6
 let ivcc_ua = -i_vcc * 1e6
 let icore_ua = -i_core * 1e6
@@ -41,18 +42,18 @@ echo ipd_ua = $&ipd_ua
 echo ipd_vcc_ua = $&ivcc_ua
 echo ipd_vdd_core_ua = $&icore_ua
 echo ipd_vdd_seq_ua = $&iseq_ua
-meas tran x1_v find v(xdut.xamp.xcore.xc1.x) at=400n
-meas tran x2_v find v(xdut.xamp.xcore.xc2.x) at=400n
-meas tran x3_v find v(xdut.xamp.xcore.xc3.x) at=400n
-meas tran x4_v find v(xdut.xamp.xcore.xc4.x) at=400n
-meas tran vcas_v find v(xdut.xamp.xcore.vcas) at=400n
-meas tran vb_v find v(xdut.xamp.xcore.vb) at=400n
-meas tran vcas_loaded find v(xdut.xamp.xcore.vcas) at=610n
+meas tran x1_v find v(xdut.xamp.xcore.xc1.x) at=200n
+meas tran x2_v find v(xdut.xamp.xcore.xc2.x) at=200n
+meas tran x3_v find v(xdut.xamp.xcore.xc3.x) at=200n
+meas tran x4_v find v(xdut.xamp.xcore.xc4.x) at=200n
+meas tran vcas_v find v(xdut.xamp.xcore.vcas) at=200n
+meas tran vb_v find v(xdut.xamp.xcore.vb) at=200n
+meas tran vcas_loaded find v(xdut.xamp.xcore.vcas) at=380n
 let vcas_pd_ohm = (vcas_loaded - vcas_v) / 10u
 echo vcas_pd_ohm = $&vcas_pd_ohm
 let vcas_63 = vcas_v + 0.632 * (vcas_loaded - vcas_v)
-meas tran vcas_tau_at when v(xdut.xamp.xcore.vcas)=vcas_63 rise=1 from=410n
-let vcas_tau_ns = (vcas_tau_at - 410.1n) * 1e9
+meas tran vcas_tau_at when v(xdut.xamp.xcore.vcas)=vcas_63 rise=1 from=200n
+let vcas_tau_ns = (vcas_tau_at - 200.1n) * 1e9
 echo vcas_tau_ns = $&vcas_tau_ns
 listing e > listing.txt
 shell python3 $ROOT/tools/hbt_vce.py listing.txt vce.cir

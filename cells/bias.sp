@@ -1,5 +1,5 @@
 * pulda bias
-.subckt bias vcc gnd en_lv en_hv en_hv_n start_hv vb vcasr vterm
+.subckt bias vcc gnd en_lv en_hv en_hv_n start_hv vb vcasr vcas vterm
 
 * PTAT core, 80 uA a branch, 1:16
 * The kit draws each HBT's area mismatch (10 %) once an instance, whatever its Nx, so the
@@ -42,10 +42,7 @@ xmngoff ng en_hv_n gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.
 * vcasr sits a PTAT drop below vcc, just under the cells' collector level, so Q2 carries
 * about one VBE plus 0.1 V. The cells' vcas rail joins it through a switch in the
 * power-down block. The header lets go of vcasr in power-down.
-* The header turns on through 2 kohm, over a few ns, so that vcasr does not run ahead of the
-* replica's current at wake-up. Ahead of it, the replica's Q1 saw 1.57 V (ss, 0 C, 2.625 V).
-xrvgate en_hv_n hgate gnd rppd w=0.5u l=4u b=0
-xmvhead hv hgate vcc vcc sg13_hv_pmos w=600u l=0.5u ng=30 ad=102p as=102p pd=620u ps=620u m=1
+xmvhead hv en_hv_n vcc vcc sg13_hv_pmos w=600u l=0.5u ng=30 ad=102p as=102p pd=620u ps=620u m=1
 xrvcas hv vcasr gnd rppd w=4u l=3.2u b=0
 xmnv vcasr ng gnd gnd sg13_hv_nmos w=15u l=1u ng=1 ad=5.1p as=5.1p pd=30.7u ps=30.7u m=10
 xcvcas vcasr gnd cap_cmim w=58u l=58u m=2                             ; 10 pF, so joining the cells' 4 pF rail drops it little; two, as the kit allows 5625 um2 a MIM
@@ -56,16 +53,23 @@ xcvcas vcasr gnd cap_cmim w=58u l=58u m=2                             ; 10 pF, s
 * at the cells' own on level, vdd_core. Rs returns to vterm as in the cells, so the loop
 * also holds vterm down at low frequency.
 xmpr n g vcc vcc sg13_hv_pmos w=16u l=0.5u ng=1 ad=5.4p as=5.4p pd=32.7u ps=32.7u m=13
-xq2r n vcasr xr gnd npn13G2 Nx=1
+* The replica's cascode base is the cells' own vcas, so it follows the cells through the
+* sequencer's steps. On vcasr, which rises at enable before the replica draws its current,
+* the replica's Q1 saw 1.52 V at wake-up (extraction).
+xq2r n vcas xr gnd npn13G2 Nx=1
+* The clamp carries the mirror's current past the cascode while vcas is still held low
+* at wake-up, so xq2r stays under one VBE; in use it is off, and the current reaches xq1r
+* either way.
+xqrc n n xr gnd npn13G2 Nx=1
 xq1r1 xr br er gnd npn13G2 Nx=1                                      ; two instances, for matching
 xq1r2 xr br er gnd npn13G2 Nx=1
 xrer er ers gnd rppd w=15u l=0.5u b=0
 xmonr ers en_lv gnd gnd sg13_lv_nmos w=50u l=0.13u ng=5 ad=5p as=6p pd=55u ps=62u m=1
-xrbr1 vb br1 gnd rppd w=1u l=5u b=0
-xrbr2 br1 br2 gnd rppd w=1u l=5u b=0
-xrbr3 br2 br3 gnd rppd w=1u l=5u b=0
-xrbr4 br3 br gnd rppd w=1u l=5u b=0
-xrsr vterm br gnd rppd w=0.5u l=2.74u b=0
+xrbr1 vb br1 gnd rppd w=1u l=5.58u b=0
+xrbr2 br1 br2 gnd rppd w=1u l=5.58u b=0
+xrbr3 br2 br3 gnd rppd w=1u l=5.58u b=0
+xrbr4 br3 br gnd rppd w=1u l=5.58u b=0
+xrsr vterm br gnd rppd w=0.75u l=2.48u b=0
 xccomp n br cap_cmim w=32u l=32u                                       ; 1.5 pF Miller compensation
 
 * beta helper onto vb

@@ -9,9 +9,9 @@ xcs b tap_in cap_cmim w=12.4u l=12.4u
 * Rs Cs matches (Rb || Rin) Cin, so the divider holds its ratio down to DC
 xrs tap_in b gnd rppd w=3u l=2.48u b=0
 
-* base bias, 1.36 kohm
+* base bias, 1.51 kohm
 xrb b vb gnd rppd w=1u l=5.58u b=0
-* Rc (3.7 kohm) and Cc lower the base resistance above about 40 MHz. Q1's
+* Rc (2.9 kohm) and Cc lower the base resistance above about 40 MHz. Q1's
 * self-heating takes up to 0.5 dB off the gain below its 5 ns thermal time
 * constant, and the higher Rb below it restores the divider ratio. Sized for
 * S21 flat within 0.3 dB from 10 MHz to 5 GHz at all five corners.

@@ -24,6 +24,42 @@ meas sp crashes ngspice 45
    ``meas sp`` stops ngspice at parse time. The S-parameter bench uses ``meas ac`` on the
    sp plot instead.
 
+
+Cell current spread over mismatch
+   Twenty mismatch samples at tt spread the active power over 63 to 84 mW (sigma 6.2 mW),
+   about 8.5 % sigma in the cells' current, and S21 at 1 GHz over 1.3 dB. The kit draws
+   each HBT's area mismatch (10 %) once an instance whatever its Nx, so the PTAT pair, one
+   device against one, moved the core's current by about 7 % sigma on its own, and the
+   replica's single Q1 by about 5 %. The pair is now two unit devices against four of
+   Nx = 8 at a ratio of 16, and the replica's Q1 is two instances. The power spread fell to
+   sigma 2.5 mW and S21's to sigma 0.20 dB (sparam, 20 samples at tt, schematic).
+
+Gain margin at the crossings
+   With slow devices and low resistors and capacitors, S21 at 1 GHz was 9.85 dB, three sigma
+   of mismatch from 9 dB. The input divider's ratio k was the cause: at 0.71 it gave away
+   3 dB and moved with Q1's input capacitance. Cs went from 141 to 232 fF and Rs from 390 to
+   240 ohm (k = 0.80), which added 1 dB at every corner and crossing; the input tap pad
+   shrank to keep the line's section capacitance.
+
+Low-frequency tilt after the divider change
+   The smaller Rs left the base network's low-frequency step (Rb against Rb || Rc) a smaller
+   share of the divider, and the self-heating droop below 30 MHz took the flatness at
+   ff_cold to 0.39 dB. Rb went to 1.51 kohm and Rc to 2.9 kohm; 0.30 dB at ff_cold on the
+   schematic and 0.27 dB on the extraction (sparam).
+
+Divider tilt on the extraction
+   The first drawn cell had the base on the input capacitor's bottom plate. Its 16 fF of
+   wiring, most of it that plate's capacitance to the substrate, lowered k above a few
+   hundred MHz and tilted S21 by 0.4 dB from 1 to 5 GHz (flatness 0.52 dB at tt). The base
+   is now the top plate, and the bottom plate's capacitance loads the input line instead,
+   where the tap pad absorbs it (0.14 dB at tt).
+
+Tap capacitance of the drawn cells
+   With the drawn cells, S11 rose from -22 to -14 dB at tt. Each tap carries about 11 fF
+   (input) and 4 fF (output) of drawn wiring beyond the old estimate. The input pads went
+   from 3.9 to 2.9 um and the output pads from 6.2 to 5.4 um, the latter also for mu above
+   90 GHz (1.04 at tt, sparam on the extraction).
+
 Bias
 ----
 
@@ -50,6 +86,27 @@ vterm follower slew
    A 10 pF capacitor on the vterm follower's base, added to lower vterm's impedance, made
    vterm follow the loop with a 78 ns time constant. The wake bench then gave 71 ns and
    no gain after ready. The capacitor was removed.
+
+
+Replica ahead of its current at wake-up
+   With the 1:16 core, the replica's Q1 reached 1.575 V at ss, wcs HBTs, 0 C and 2.625 V
+   (sleep bench). Its cascode base sat on vcasr, which rises as soon as the header turns on,
+   while the replica draws its current only once vb is up; until then its cascode node sat
+   one small VBE under vcasr. Four fixes were tried. A 4 kohm gate resistor on the header
+   moved the stress to the replica's Q2 (1.46 V, start-up with vcc first), and 2 kohm held
+   both on the schematic but not on the extraction, where the core starts later (Q1 of the
+   replica 1.52 V in the wake bench at tt, 1.50 V with 4 kohm at ss_cold). A header gated by
+   the sinks' own gate held the replica on the extraction, but during a supply ramp with
+   the amplifier enabled the cells ran before vcas came up and their Q2 saw 1.60 V (ss_cold).
+   The replica's cascode base now takes the cells' own vcas, so it follows the cells through
+   the sequencer's steps, and a diode from its collector to its cascode node carries the
+   mirror's current past the cascode while vcas is still held low. The header is driven
+   from en_hv_n directly again. Worst on the schematic: 1.44 V (wake, ff_cold, a cell's Q1)
+   and 1.42 V (sleep, slow and cold at 2.625 V).
+
+MIM area
+   The 10 pF vcasr capacitor, one 82 um square, is over the kit's largest MIM (5625 um2,
+   DRC). It is two 58 um squares.
 
 Power-down and wake-up
 ----------------------
@@ -109,6 +166,53 @@ Power-down entry over 2 us
    1.46 V, ff_hot), so the ties went from 200 to 50 kohm. The worst over the five corners
    is now 1.45 V (sleep bench, ff_cold).
 
+
+Back-powering vcc from vdd_core
+   The vcas hold's PMOS had its source on vdd_core and its well on vcc. With vdd_core up
+   first, that junction conducted 0.24 mA into the unpowered vcc. The hold is an NMOS alone
+   (4 um), 5.3 kohm at tt and 7.4 kohm at the slowest crossing (pd bench); vdd_core now
+   drives 0.04 uA into vcc while vcc is down (start-up bench, vdd_core first).
+
+vcc with vdd_core down
+   Brought up with vdd_core at 0 V, the level shifters' PMOS pairs held only their high
+   side: the low side floated to 1.14 V, the cascode switch opened, and the cells' Q2 saw
+   2.27 V (start-up bench, vcc first). Weak NMOS keepers make each shifter a full latch,
+   and a capacitor to vcc settles it in power-down as vcc rises. Q2 then reached 1.98 V,
+   because vhold followed the 2 us vcc ramp through its 1.5 Mohm divider with a 1.4 us
+   time constant; a second capacitor, vcc to vhold, now divides vcc as fast as it moves.
+   The bench's second run first enabled the cells without the sequencer's start pulse, so
+   the bias came up late and Q1 saw 1.71 V; the bench now gives the pulse.
+
+Power-down entry at the slow, cold, high-supply crossing
+   The sleep bench took the cells' Q2 to 1.494 V there. At ss and 0 C the NMOS hold brings
+   vcas down slowly from 2.2 V, so it is still near 1.9 V when the bias lets go 60 ns after
+   en falls; the replica's switch then opens, the helper lifts vb by 0.2 V and drops it,
+   and through Q1 the cascode nodes dip 0.08 V under vhold. vhold now sits at 0.52 vcc
+   (1.37 V at 2.625 V) instead of half, so Q2 keeps 0.08 V more and Q1, whose emitter sits
+   near 0.3 V in power-down, loses it: 1.42 V worst at that crossing (sleep).
+
+vhold capacitors inverted
+   The two vhold capacitors were first given the resistors' ratio the wrong way round, which
+   would have divided vcc to 0.48 instead of 0.52 at every step. Found while drawing them,
+   before any run; they are swapped.
+
+Level shifter delay on the extraction
+   Drawn, the bias_en shifter took 5.9 ns at ss_hot, more than a 4 ns clock cycle: the
+   preference capacitors and 30 fF of wiring on each latch node, charged by a 0.6 um PMOS and
+   pulled down by 6 um NMOS at 1.08 V of gate drive. One capacitor a shifter (to vcc), input
+   NMOS of 12 um, latch PMOS of 0.9 um and buffers of twice the width give 3.3 ns
+   (shifter_delay, core configuration).
+
+Sequencer
+---------
+
+en back during the power-down count
+   With en low for 12 ns between bursts, the sequencer ran its whole power-down count, went
+   to OFF for a cycle and started again from SETTLE with a start pulse: about 83 ns from en
+   to gain. A rising en in STOP now goes straight to CASCODE with the bias still on; the
+   second burst of the wake bench is within 1 dB 18 to 19 ns after en (wake, five corners,
+   schematic).
+
 Benches and measurements
 ------------------------
 
@@ -167,3 +271,18 @@ Replica at ff_cold wake-up
    With the current-limited buffer charging vterm and the driver's 30 pF more slowly, the
    replica's base lagged and Q1r reached 1.45 V at ff_cold. A small follower from vlow
    helps charge vterm at wake-up.
+
+The eye read by level, not by bit
+   The eye measurement called each sample a one or a zero by its own level against the
+   mean, so a one that sagged under the mean counted as a zero and a closed eye read open
+   (a true -0.146 V read +0.007 V). Each unit interval is now classified by the bit sent,
+   taken from the source waveform written beside the output, aligned by the latency and
+   polarity at which the two correlate best. Closed-eye test cases are first-order lags
+   (50 and 80 ps); an eye with two-tap memory that is closed has its previous bit
+   dominate, so the correlation would align it one bit late.
+
+alterparam after a sourced deck
+   The start-up bench's second supply order failed with "parameter not found": the HBT
+   collector-emitter script it sources after the first run is a deck of its own, which
+   replaces the circuit. Both runs are made first and the script is read last, once for
+   each run's plot.

@@ -35,7 +35,7 @@ def sparam():
     axis.set_ylabel("dB")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(loc="lower left")
-    axis.set_title("pulda S-parameters, schematic, tt (make typ, sparam)")
+    axis.set_title("pulda S-parameters, extracted core, tt (make typ, sparam)")
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "sparam_tt.png"))
 
@@ -52,7 +52,7 @@ def eye():
         axis.plot((time[inside] - low) * 1e12, value[inside], color="C0", linewidth=0.5, alpha=0.4)
     axis.set_xlabel("time (ps)")
     axis.set_ylabel("v(out) (V)")
-    axis.set_title("pulda eye, 40 Gbit/s PRBS7, schematic, tt (make typ, eye)")
+    axis.set_title("pulda eye, 40 Gbit/s PRBS7, extracted core, tt (make typ, eye)")
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "eye_tt.png"))

@@ -22,10 +22,10 @@ set narrow {res:tcol cap:tcol mos:vlow res:vterm mos:vterm hbt:vcasr cap:n cap:v
 
 # channel nets under each row
 set channel(res) {gnd e8 g d8 en_hv s sp b hv vcasr er ers vb br1 br2 br3 br vterm trefe tcol tbase hl vlow}
-set channel(mos) {hgate vcc gnd g b n ng tgate en_hv hv en_hv_n tcol hl d8 c8 s start_hv sp vcasr trefc vterm vlow ers en_lv}
-set channel(hbt) {gnd b c8 e8 n vcasr xr br er vlow vb trefc trefe tcol vterm tbase}
+set channel(mos) {vcc gnd g b n ng tgate en_hv hv en_hv_n tcol hl d8 c8 s start_hv sp vcasr trefc vterm vlow ers en_lv}
+set channel(hbt) {gnd b c8 e8 n vcasr vcas xr br er vlow vb trefc trefe tcol vterm tbase}
 set channel(cap) {gnd vcc vcasr n br vb tgate tcol tbase vlow}
-set ports {vcc gnd en_lv en_hv en_hv_n start_hv vb vcasr vterm}
+set ports {vcc gnd en_lv en_hv en_hv_n start_hv vb vcasr vcas vterm}
 
 # These nets run on Metal4 tracks and Metal5 trunks, over the Metal2 and Metal3 of the rest.
 set upper {b br br1 c8 e8 ers g hl n s sp tbase tcol tgate trefc trefe vlow}
@@ -296,7 +296,8 @@ hbt xqtrd 1 {trefc trefc trefe}
 
 # replica, in the gain cell's orientation
 hbt xq1r1 1 {xr br er}
-hbt xq2r 1 {n vcasr xr}
+hbt xq2r 1 {n vcas xr}
+hbt xqrc 1 {n n xr}
 hbt xq1r2 1 {xr br er}
 
 # PTAT pair, common centroid
@@ -318,11 +319,11 @@ res rppd xrtls 1 8 {tcol tbase}
 res rppd xrtbot 1 11 {tbase gnd}
 res rppd xrlow 8 8.8 {hl vlow}
 res rppd xrer 15 0.5 {er ers}
-res rppd xrbr1 1 5 {vb br1}
-res rppd xrbr2 1 5 {br1 br2}
-res rppd xrbr3 1 5 {br2 br3}
-res rppd xrbr4 1 5 {br3 br}
-res rppd xrsr 0.5 2.74 {vterm br}
+res rppd xrbr1 1 5.58 {vb br1}
+res rppd xrbr2 1 5.58 {br1 br2}
+res rppd xrbr3 1 5.58 {br2 br3}
+res rppd xrbr4 1 5.58 {br3 br}
+res rppd xrsr 0.75 2.48 {vterm br}
 res rppd xrptat 4 12.6 {e8 gnd}
 res rhigh xrdrop 2 7 {g d8}
 res rppd xrpulse 0.5 9.5 {sp b}
@@ -349,10 +350,7 @@ foreach unit $pattern {
 }
 mos hv_pmos xmgoff 2 0.5 1 {g en_hv vcc} vcc
 mos hv_pmos xmtgoff 2 0.5 1 {tgate en_hv vcc} vcc
-
-# The gate resistor sits in the MOS row, beside the header, to keep hgate short.
-res rppd xrvgate 0.5 4 {en_hv_n hgate}
-mos hv_pmos xmvhead 600 0.5 30 {hv hgate vcc} vcc
+mos hv_pmos xmvhead 600 0.5 30 {hv en_hv_n vcc} vcc
 mos hv_pmos xmtsrc 576 0.5 36 {tcol tgate vcc} vcc
 mos hv_pmos xmlhead 200 0.5 10 {hl en_hv_n vcc} vcc
 set cursor [expr {$cursor + 2.0}]

@@ -57,6 +57,8 @@ def main(argv):
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
     view.max_hier()
     view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
     view.zoom_fit()
     view.save_image(output, 1400, 900)
     print(f"{output}: {core.bbox().width() / 1000:.0f} x {core.bbox().height() / 1000:.0f} um")
