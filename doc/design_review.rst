@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and reviewed
-again later for cases the first pass missed. The table keeps each failing case, how
-severe it is, the fix, and the run that covers it. "Run" names a ``signoff sim`` bench on
-the schematic, with the corners at which it has been made; "not yet run" says what is
-still missing.
+The plan was reviewed before design work by reading and hand calculation, and the design
+as built was reviewed again on the schematic (cases B1 to B6). The table keeps each failing
+case, how severe it is, the fix, and the run that covers it. "Run" names a bench of
+``signoff/pulda.toml`` (or of ``signoff/crossed.toml`` for the crossings). Figures marked
+"extracted" come from the sign-off run on the drawn blocks' extraction at the five corners;
+figures marked "schematic" from ``signoff sim ... --schematic`` runs of the same benches;
+"not yet run" says what is still missing.
 
 .. list-table::
    :header-rows: 1
@@ -103,8 +105,8 @@ still missing.
      - high
      - vb is never clamped: the cells turn off at their emitters and the loop regulates
        throughout.
-     - wake bench: vb and vterm within 10 mV of their final values when the cells turn
-       on (probed at tt, ss_cold and ff_hot). Run.
+     - wake bench, vb and vterm at the cells' release against their settled values:
+       vb within 4.5 to 5.8 mV at the five corners (schematic); extracted vb within -5.4 to +7.3 mV and vterm within -2.9 to +5.9 mV. Run.
    * - S5
      - No bench shows that the bias feedback loops are stable.
      - high
@@ -116,7 +118,180 @@ still missing.
    * - S6
      - The cascode bases are at high impedance in power-down.
      - medium
-     - vcas is held at vdd_core by an hv transmission gate of about 6 kohm, slow enough
-       that the cascode nodes follow vcas down at power-down entry; the cascode nodes are
-       tied to vhold through 50 kohm.
-     - pd bench ``vcas_pd_ohm``: 6.0 kohm at tt, 6.3 kohm at tt and 100 C. Run.
+     - vcas is held at vdd_core by an hv NMOS of about 5 kohm (a transmission gate at
+       first, see B2), slow enough that the cascode nodes follow vcas down at power-down
+       entry; the cascode nodes are tied to vhold through 50 kohm.
+     - pd bench ``vcas_pd_ohm``, read 180 ns after a 10 uA step, and ``vcas_tau_ns``: 5.3 kohm
+       and 21 ns at tt, 3.9 to 8.0 kohm over the crossings (schematic); extracted 5.3 kohm and 22 ns at tt, 5.0 to 7.2 kohm and 19 to 33 ns over the corners at 27 and 100 C.
+       Run.
+   * - B1
+     - en returning during the power-down count restarted the whole wake-up: about 83 ns
+       from en to gain after a 12 ns gap.
+     - high
+     - A rising en in STOP goes straight to CASCODE with the bias still on (no start pulse,
+       no settle count).
+     - wake bench, second burst 12 ns after en falls, timed from its own rising edge: rows
+       ``rewake`` (40 ns) and ``rewake_ready_after_gain``, and ``vce_wake`` through both
+       bursts. Schematic 18 to 19 ns at the five corners; extracted 18 to 19 ns, with ``vce_wake`` 1.43 V at most through both bursts. Run. The
+       sequencer's own bench (en raised at every cycle of STOP) is not yet built.
+   * - B2
+     - With vdd_core up before vcc, the vcas hold's PMOS (vdd_core source, vcc well)
+       conducted 0.24 mA into the unpowered vcc.
+     - medium
+     - The hold is an NMOS alone (4 um). Found with it: with vcc up first, the level
+       shifters half-latched and Q2 saw 2.27 V; they now have keepers and a power-up
+       capacitor, and vhold a capacitive divider from vcc.
+     - start-up bench in both supply orders (each rail ramped with the other at 0 V): the
+       current each down rail takes back, and ``vce_startup`` over both runs. Extracted
+       @STARTUP@. Run; this closes the former ``supply_order`` item.
+   * - B3
+     - The eye measurement sorted samples by their own level, so it could never report a
+       closed eye.
+     - medium
+     - Each unit interval is classified by the bit sent (the source waveform written beside
+       the output), aligned by the latency and polarity found by correlation.
+     - tests: closed eyes through 50 and 80 ps lags (-0.067 and -0.118 V), an eye whose
+       worst one lies under the mean (0.11 V), each in both polarities, a late inverted
+       output, and a record without the sent input. Run (make test).
+   * - B4
+     - The S4 and S6 figures did not come from the runs they named.
+     - medium
+     - The wake bench prints vb and vterm at the cells' release; the pd bench reads vcas
+       180 ns after its 10 uA step (over five time constants) and the time constant; the
+       sleep bench prints vcas when the bias lets go.
+     - See S4 and S6. The 15-cycle power-down count (60 ns) is 2.8 time constants of the
+       hold at tt; at ss, 0 C and vdd_core 1.32 V the hold brings vcas from 2.2 V only to
+       1.88 V by then (sleep, slow and cold at 2.625 V, schematic), and the entry is still
+       within 1.45 V there (B6).
+   * - B5
+     - Gain margin at the crossings: 9.85 dB with slow devices and low passives, three
+       sigma of mismatch from 9 dB; flatness 0.35 to 0.47 dB at three crossings.
+     - medium
+     - The cell current's spread narrowed at its source (the PTAT pair as 2 against 4
+       instances at a ratio of 16, the replica's Q1 as two instances): power sigma 6.2 to
+       2.5 mW (schematic). k raised from 0.71 to 0.80 (+1 dB everywhere).
+     - sparam at the crossings and over 20 samples: schematic worst crossing 10.84 dB;
+       extracted @B5@. Flatness at two crossings stays over 0.3 dB: see Crossings.
+   * - B6
+     - Power-down entry took the cells' Q2 to 1.494 V at ss, wcs, 0 C, 2.625 V, low
+       passives (sleep bench).
+     - high
+     - vhold at 0.52 vcc (and its capacitors in the same ratio), which gives Q2 the 0.08 V
+       that the falling bases take from the cascode nodes when the bias lets go.
+     - sleep bench at that crossing: 1.416 V (schematic), @B6@ (extracted), row
+       ``vce_sleep`` of 1.45 V in ``signoff/crossed.toml``. Run.
+
+Crossings
+---------
+
+The locked corners move MOS devices, HBTs and passives together. Each crossing below moves
+one assumption against the others; each was run once on the schematic with the short
+benches of every block. "First" is the design as it stood before the review's repairs;
+"final" is the design as committed. The pd and sleep figures come from a sweep made during
+the repairs, after the vhold change and before the last bias and level-shifter changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 8 8 8 8 10 10 16
+
+   * - Crossing (MOS, HBT, R and C, vcc, temperature)
+     - S21 first / final (dB)
+     - flat first (dB)
+     - flat final (dB)
+     - pd (uA)
+     - pd VCE (V)
+     - start-up VCE, two orders (V)
+     - start-up current (mA)
+     - sleep VCE (V)
+   * - fast and hot at low supply (ff, bcs, wcs, 2.375 V, 100 C)
+     - 12.39 / 13.30
+     - 0.21
+     - 0.18
+     - 3.91
+     - 1.24
+     - 1.06 / 1.33
+     - 20.9
+     - 1.33
+   * - slow and cold at high supply (ss, wcs, bcs, 2.625 V, 0 C)
+     - 10.93 / 11.85
+     - 0.35
+     - 0.28
+     - 4.35
+     - 1.37
+     - 1.24 / 1.39
+     - 18.6
+     - 1.42 (1.416 final)
+   * - passives low, slow devices (ss, wcs, bcs, 2.375 V, 100 C)
+     - 9.85 / 10.84
+     - 0.47
+     - 0.36
+     - 3.94
+     - 1.24
+     - 1.07 / 1.34
+     - 24.1
+     - 1.35
+   * - passives high, fast devices (ff, bcs, wcs, 2.625 V, 0 C)
+     - 13.14 / 14.03
+     - 0.38
+     - 0.36
+     - 4.09
+     - 1.37
+     - 1.31 / 1.40
+     - 15.7
+     - 1.42
+   * - MOS slow, HBT fast, 0 C (ss, bcs, typical, 2.5 V)
+     - 12.52 / 13.42
+     - 0.20
+     - 0.22
+     - 3.77
+     - 1.30
+     - 1.17 / 1.34
+     - 16.9
+     - 1.35
+   * - MOS slow, HBT fast, 100 C
+     - 12.15 / 13.07
+     - 0.09
+     - 0.12
+     - 4.04
+     - 1.30
+     - 1.06 / 1.33
+     - 23.0
+     - 1.34
+   * - MOS fast, HBT slow, 0 C (ff, wcs, typical, 2.5 V)
+     - 11.28 / 12.20
+     - 0.25
+     - 0.20
+     - 3.89
+     - 1.30
+     - 1.19 / 1.33
+     - 16.7
+     - 1.33
+   * - MOS fast, HBT slow, 100 C
+     - 10.76 / 11.76
+     - 0.25
+     - 0.21
+     - 4.54
+     - 1.30
+     - 1.13 / 1.35
+     - 22.4
+     - 1.35
+
+What failed, and what was done:
+
+- Gain margin with slow devices and low passives (B5): mended at the cause, the divider
+  ratio and the bias current's spread. ``signoff/crossed.toml`` keeps S21 at 1 GHz at the
+  three crossings that failed and its mean less three sigma over 20 samples at the lowest
+  one, on the extraction: @XC@.
+- Flatness (the project's 0.3 dB row) at the two crossings where resistors and capacitors
+  move against the HBTs: 0.47 and 0.38 dB first, 0.36 dB on the final schematic, because
+  the thermal droop below 30 MHz and the divider's high-frequency ratio both follow the
+  HBT corner while the compensating base network follows the resistors. It is kept as a
+  row of ``signoff/crossed.toml``; where it is missed it stands in ``signoff/pending`` with
+  its figure.
+- Collector-emitter margin at power-down entry (B6): mended, row ``vce_sleep`` (1.45 V)
+  at that crossing in ``signoff/crossed.toml``.
+- The replica's Q1 at wake-up, met at the slow, cold, high-supply crossing after the PTAT
+  change (1.575 V): mended by taking the replica's cascode base from the cells' vcas (see
+  the design failures).
+- Nothing else failed: every crossing meets 9 dB with more than 1.8 dB to spare on the
+  schematic, and every VCE above is under 1.45 V.

@@ -28,16 +28,19 @@ power-down.
 The blocks are hand-written SPICE subcircuits in `cells/`, one a file, and the sequencer is
 `rtl/seq.sv`. The macro runs in ngspice as transistors, with the sequencer compiled by
 Icarus and co-simulated through `d_cosim`; its outputs reach the analog blocks through kit
-standard-cell inverters.
+standard-cell inverters. The four leaf blocks of the core are drawn by one short Magic Tcl
+script each in `layout/`, checked by DRC and LVS, and every bench simulates their
+extraction (capacitance only); the wiring between the blocks and the lines' inductors stay
+schematic.
 
 | Block | File | Contents |
 |---|---|---|
-| `gain_cell` | `cells/gain_cell.sp` | Cs, Rs, Rb, Rc/Cc, Q1, Re, emitter switch, Q2, vcas decoupling, cascode-node tie |
-| `bias` | `cells/bias.sp` | PTAT core and start-up, replica and beta helper (vb), vterm buffer, vcasr leg |
-| `power_down` | `cells/power_down.sp` | level shifters, emitter-switch driver, vcas join and hold, vhold dividers |
-| `termination` | `cells/termination.sp` | rppd 50 ohm |
+| `gain_cell` | `cells/gain_cell.sp`, `layout/gain_cell.tcl` | Cs, Rs, Rb, Rc/Cc, Q1, Re, emitter switch, Q2, vcas decoupling, cascode-node tie |
+| `bias` | `cells/bias.sp`, `layout/bias.tcl` | PTAT core (1:16) and start-up, replica and beta helper (vb), vterm buffer, vcasr leg |
+| `power_down` | `cells/power_down.sp`, `layout/power_down.tcl` | level shifters, emitter-switch driver, vcas join and hold, vhold dividers |
+| `termination` | `cells/termination.sp`, `layout/termination.tcl` | rppd 50 ohm |
 | `line_in`, `line_out` | `cells/line_*.sp` | lumped lines, inductors with Q of 15 at 20 GHz, tap pads |
-| `wire_loads` | `cells/wire_loads.sp` | estimated wire capacitance of the core, schematic only |
+| `wire_loads` | `cells/wire_loads.sp` | estimated wiring between the drawn blocks, schematic only |
 | `core`, `amp`, `pulda` | `cells/*.sp` | the levels above |
 | `seq` | `rtl/seq.sv` | synchroniser, settle, cascode and ready counts, power-down order |
 
@@ -80,17 +83,50 @@ the datasheet), are listed in `signoff/pending`. The design review's cases and t
 covering runs are in `doc/design_review.rst`, and the failures met on the way in
 `doc/failures.rst`.
 
+## Drawn core
+
+Each leaf block is one Magic Tcl script in `layout/` with explicit placement and wires. The
+kit's generators draw the MOS devices, resistors and MIM capacitors; the HBTs are the kit's
+KLayout PCells (`layout/npn.py`), and `layout/extblock.py` adds the resistor markers that
+Magic leaves out. `make gds` draws every block into `build/layout/`, and `make layout` then
+runs `signoff run signoff/core.toml`: zero DRC errors and an LVS match for each block, and
+one row on each block alone, simulated from its extraction at tt, ss_hot and ff_cold.
+
+| Block | Size (um) | Drawn for |
+|---|---|---|
+| `gain_cell` | 70.0 x 44.8 | one cell placed four times on a 75 um pitch in one orientation; `tap_in` on the bottom edge and `tap_out` on the top, facing the lines' inductors; rails that abut; emitter path through Re and the switch short and wide; Q2's base decoupling beside Q2 |
+| `bias` | 344.0 x 179.7 | PTAT pair common-centroid (qb qb qa qa qb qb); mirror as 19 interdigitated units with a dummy at each end; replica in the cells' orientation |
+| `power_down` | 225.0 x 38.0 | each level shifter with its buffers, lv and hv wells apart |
+| `termination` | 41.5 x 9.8 | one rppd, 40 um wide |
+
+| Row (core configuration) | Worst, extracted | Limit | Where |
+|---|---|---|---|
+| one cell's transconductance at 5 mA, 1 GHz | 38.6 mS | at least 30 mS | ss_hot |
+| termination resistance | 45.0 ohm | 41 to 61 ohm | ff_cold |
+| vterm less vb after enable | 0.68 mV | within 15 mV | tt |
+| bias_en to en_hv through a level shifter | 3.31 ns | at most 4 ns | ss_hot |
+
+A planted layout fault (`tests/faults/emitter_strap.patch`, a Metal1 strap across a cell's
+emitter resistor) is caught by LVS. `doc/core_layout.png` (drawn by `layout/render.py`)
+places the blocks as the floor plan assumes; the wiring between them is not drawn, and
+`cells/wire_loads.sp` estimates its capacitance.
+
+![Drawn blocks placed as the floor plan](doc/core_layout.png)
+
 ## Set-up
 
-The machine needs ngspice (45, with XSPICE and `d_cosim`), Icarus Verilog, Python 3 with
-NumPy and pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command.
+The machine needs ngspice (45, with XSPICE and `d_cosim`), Icarus Verilog, Magic, netgen,
+Python 3 with NumPy and pytest, KLayout's Python module (`PYTHON_EXE` names a Python that
+has it), the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command.
 `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed
 off. While rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
 
 ```
-make typ     # every bench at typical
+make typ     # draws the blocks, then every bench at typical on their extraction
 make test    # the project's own tests
 ```
 
-CI runs `.ci/run`, which installs what it needs, builds the sequencer, runs `make test` and
-then `signoff run signoff/pulda.toml` whole.
+CI runs `.ci/run`, which installs what it needs, builds the sequencer and the drawn blocks,
+runs `make test`, and then runs `signoff run` whole on `signoff/core.toml`,
+`signoff/pulda.toml` and `signoff/crossed.toml` (the crossings of the specification's
+ranges that once failed a row).
