@@ -46,40 +46,46 @@ schematic.
 
 ## Results at typical
 
-Every figure below is from the transistor schematic with estimated wire loads, at the
-typical corner (tt, 2.5 V, 27 C), made by `make typ`, which runs
-`signoff sim signoff/pulda.toml sparam eye wake pd startup sleep loop --corner tt --samples 0`.
-Nothing here is from a layout; the core is not drawn yet.
+Figures at the typical corner (tt, 2.5 V, 27 C). The schematic column is from the transistor
+schematic with estimated wire loads, made by `make typ_schematic`; the extracted column
+simulates the four drawn blocks' extraction, with the estimated wiring between them, and
+comes from the CI sign-off run (`signoff run signoff/pulda.toml`), which `make typ` repeats
+at tt. The worst figures over the five corners and the mismatch samples are in
+`doc/design_review.rst`.
 
-| Figure | Value | Limit | Bench |
-|---|---|---|---|
-| S21 at 1 GHz | 11.86 dB | at least 9 dB | sparam |
-| -3 dB bandwidth | 85.5 GHz | at least 35 GHz | sparam |
-| least mu, 0.1 to 100 GHz | 1.051 | above 1 | sparam |
-| S11 / S22, highest to 30 GHz | -22.2 / -25.1 dB | -10 dB (stretch) | sparam |
-| S21 flatness, 10 MHz to 5 GHz | 0.09 dB | 0.3 dB (design review) | sparam |
-| active power | 73.7 mW | at most 110 mW | sparam |
-| eye opening, 40 Gbit/s PRBS7 | 0.709 V | at least 0.35 V | eye |
-| en to tone within 1 dB | 31 ns | at most 40 ns | wake |
-| tone gain after ready | 11.58 dB | at least 9 dB | wake |
-| ready after the 1 dB point | 6.8 ns | at least 0 | wake |
-| power-down current at 100 C | 4.20 uA | at most 10 uA | pd |
-| current 2 us after en falls, 100 C | 4.06 uA | at most 10 uA (project row) | sleep |
-| highest HBT VCE (eye, power-down, wake) | 1.23 / 1.25 / 1.33 V | at most 1.5 V | eye, pd, wake |
-| cell current after a supply ramp | 18.9 mA | at least 10 mA | startup |
-| bias loop undershoot after a load step | 1.8 % | at most 20 % | loop |
+| Figure | Schematic | Extracted | Limit | Bench |
+|---|---|---|---|---|
+| S21 at 1 GHz | 12.78 dB | 12.77 dB | at least 9 dB | sparam |
+| -3 dB bandwidth | 93.5 GHz | 87.5 GHz | at least 35 GHz | sparam |
+| least mu, 0.1 to 100 GHz | 1.134 | 1.043 | above 1 | sparam |
+| S11 / S22, highest to 30 GHz | -22.5 / -20.3 dB | -15.4 / -17.8 dB | -10 dB (stretch) | sparam |
+| S21 flatness, 10 MHz to 5 GHz | 0.12 dB | 0.16 dB | 0.3 dB (project row) | sparam |
+| active power | 72.4 mW | 72.4 mW | at most 110 mW | sparam |
+| S21 over 20 mismatch samples | not run | 12.25 to 13.36 dB | at least 9 dB | sparam |
+| eye opening, 40 Gbit/s PRBS7 | 0.785 V | 0.766 V | at least 0.35 V | eye |
+| en to tone within 1 dB | 30 ns | 30 ns | at most 40 ns | wake |
+| the same, en back 12 ns after falling | 18 ns | 18 ns | at most 40 ns (project row) | wake |
+| tone gain after ready | 12.51 dB | 12.48 dB | at least 9 dB | wake |
+| ready after the 1 dB point | 7.8 ns | 7.8 ns | at least 0 | wake |
+| power-down current at 100 C | 4.34 uA | 4.34 uA | at most 10 uA | pd |
+| current 2 us after en falls, 100 C | 3.90 uA | @SLEEPTT@ | at most 10 uA (project row) | sleep |
+| highest HBT VCE (eye, power-down, wake) | 1.27 / 1.30 / 1.38 V | 1.24 / 1.30 / 1.36 V | at most 1.5 V | eye, pd, wake |
+| highest HBT VCE, both supply orders | 1.33 V | 1.31 V | at most 1.5 V (project row) | startup |
+| cell current after a supply ramp | 18.5 mA | 18.5 mA | at least 10 mA | startup |
+| bias loop undershoot after a load step | 2.4 % | 10.5 % | at most 20 % | loop |
 
 ![S-parameters at typical](doc/sparam_tt.png)
 ![Eye at 40 Gbit/s at typical](doc/eye_tt.png)
 
 The two plots are drawn by `make plots` (`doc/plots.py`) from the runs that `make typ`
-leaves in `build/typ`. The power-down current counts vcc, vdd_core and vdd_seq with the
+leaves in `build/typ`; the committed ones were drawn from the same decks' tt runs in the CI
+sign-off run on the extraction. The power-down current counts vcc, vdd_core and vdd_seq with the
 clock running; the sequencer's flip-flops run in co-simulation and add nothing to it.
 
 The other corners and the 20 mismatch samples run in CI (`signoff run`) and with
 `make corners` and `make mc`. Rows that are not met, and parts not built yet (the
-real-number model, the sequencer's bench and flow, the drawn core, the planted faults and
-the datasheet), are listed in `signoff/pending`. The design review's cases and their
+real-number model, the sequencer's bench and flow, the circuit and logic faults and the
+datasheet), are listed in `signoff/pending`. The design review's cases and their
 covering runs are in `doc/design_review.rst`, and the failures met on the way in
 `doc/failures.rst`.
 
