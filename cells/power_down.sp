@@ -35,9 +35,6 @@ xmst_n2 st_q start_n gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.28p as=3.18p p
 xmst_p1 st_q_n st_q vcc vcc sg13_hv_pmos w=0.9u l=0.4u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u m=1
 xmst_p2 st_q st_q_n vcc vcc sg13_hv_pmos w=0.9u l=0.4u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u m=1
 * st keepers and power-up preference
-* With vdd_core down, neither input NMOS conducts and the PMOS pair alone holds only its high
-* side. Weak NMOS keepers make a full latch, and the capacitor settles it in power-down
-* (st_q low) as vcc comes up.
 xmst_k1 st_q st_q_n gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u m=1
 xmst_k2 st_q_n st_q gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u m=1
 xcst_high st_q_n vcc cap_cmim w=3u l=3u
@@ -58,9 +55,6 @@ xmcs_n2 cs_q cascode_n gnd gnd sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.28p as=3.18p
 xmcs_p1 cs_q_n cs_q vcc vcc sg13_hv_pmos w=0.9u l=0.4u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u m=1
 xmcs_p2 cs_q cs_q_n vcc vcc sg13_hv_pmos w=0.9u l=0.4u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u m=1
 * cs keepers and power-up preference
-* With vdd_core down, neither input NMOS conducts and the PMOS pair alone holds only its high
-* side. Weak NMOS keepers make a full latch, and the capacitor settles it in power-down
-* (cs_q low) as vcc comes up.
 xmcs_k1 cs_q cs_q_n gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u m=1
 xmcs_k2 cs_q_n cs_q gnd gnd sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u m=1
 xccs_high cs_q_n vcc cap_cmim w=3u l=3u
@@ -94,27 +88,29 @@ xmon_cn on on_b gnd gnd sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52
 xmcas vcas cascode_hv_n vcasr vcc sg13_hv_pmos w=40u l=0.4u ng=8 ad=7.6p as=9.1p pd=43.8u ps=54.6u m=1
 * hold, NMOS alone
 * No PMOS here: one with vdd_core on its source would sit in a vcc well, and with vcc
-* still down that junction back-powers vcc. About 6 kohm at tt, so the 4 pF rail comes
-* down over about 25 ns and the cascode nodes, tied to vhold, follow it without a dip.
+* still down that junction back-powers vcc. About 5 kohm at tt, so the 4 pF rail comes
+* down over about 22 ns and the cascode nodes, tied to vhold, follow it without a dip.
 xmhold vcas cascode_hv_n vdd_core gnd sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 * In power-down vcasr rests on the held vcas, so it starts from 1.2 V and the replica's
 * cascode is not left floating. About 150 kohm, so that vcasr's 10 pF drains over a
 * microsecond instead of lifting vcas and the cascode nodes as the bias turns off.
 xmcasr vcasr en_hv_n vcas gnd sg13_hv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
 
-* vhold divider
-* Each leg is about 1.5 Mohm, so the divider stays under 1.5 uA at ff, 100 C, where rhigh runs 38 % low.
+* vhold divider, 0.52 vcc
+* Slightly over half, because the cascode nodes dip under vhold as the bases fall when the
+* bias lets go, and Q2 needs the margin more than Q1. Each leg is about 1.5 Mohm, so the
+* divider stays under 1.5 uA at ff, 100 C, where rhigh runs 38 % low.
 xrhold_top vcc vhold gnd rhigh w=0.5u l=47u b=9
 xrhold_bottom vhold gnd gnd rhigh w=0.5u l=51u b=9
-* The capacitors halve vcc onto vhold as fast as vcc moves, so the cascode nodes follow a
-* supply that comes up before vdd_core, and take the cascode nodes' charge when the cells
-* switch off.
+* The capacitors divide vcc onto vhold in the same ratio as fast as vcc moves, so the
+* cascode nodes follow a supply that comes up before vdd_core, and they take the cascode
+* nodes' charge when the cells switch off.
 xchold_top vcc vhold cap_cmim w=36u l=36u
 xchold vhold gnd cap_cmim w=34.6u l=34.6u
 
 * While enabled, the four cascode-node ties draw up to tens of uA from vhold, which would pull the
 * divider down to the cascode level and leave it there at power-down entry. A 20 kohm
-* divider holds vhold at vcc/2 while enabled. Its top switch takes en_a, which turns it off
+* divider holds vhold at 0.52 vcc while enabled. Its top switch takes en_a, which turns it off
 * with the bottom one; en_hv_n rises later, and the top half alone lifted vhold by 0.2 V.
 xmvh_p vh_top en_a vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 xrvh_top vh_top vhold gnd rppd w=0.5u l=19u b=0

@@ -47,7 +47,7 @@ figures marked "schematic" from ``signoff sim ... --schematic`` runs of the same
    * - R4
      - In power-down only leakage holds the cascode node; Q1 reaches 1.53 to 1.64 V.
      - high
-     - Each cascode node is tied to vhold (vcc/2) through 50 kohm of rhigh and vcas is
+     - Each cascode node is tied to vhold (0.52 vcc) through 50 kohm of rhigh and vcas is
        held at vdd_core. A 20 kohm divider holds vhold while enabled so that it is right
        at power-down entry, and the bias stays on 60 ns after the cells are switched off
        so that vcas is down before it lets go.
