@@ -18,7 +18,9 @@ rload out vcc 50
 
 xamp in out vcc vdd_core 0 bias_en start cascode clamp amp
 
-.options method=gear reltol=1e-4
+* reltol at its default and a 1 Tohm shunt on every node, as in the wake bench: on the
+* extraction at ff_hot the run stopped with a timestep too small at a cell's Q2
+.options method=gear rshunt=1e12
 .control
 set num_threads=1
 tran 0.5p 9.55n 0 1p

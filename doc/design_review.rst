@@ -55,7 +55,7 @@ figures marked "schematic" from ``signoff sim ... --schematic`` runs of the same
        0.52 vcc (see B6), ``vce_max_v`` 1.37 V at most (extracted). The sleep bench wakes
        the macro and holds it in power-down for 2 us after en falls (quiet input; the wake
        bench carries the tone through the first 40 ns after en falls): ``vce_sleep`` row,
-       @SLEEP@. Run at all corners.
+       1.40 V at most (ff_cold, extracted). Run at all corners.
    * - R5
      - Bias HBTs (replica, helper, core) exceed 1.5 V.
      - high
@@ -64,7 +64,7 @@ figures marked "schematic" from ``signoff sim ... --schematic`` runs of the same
        series switch, pull-downs in power-down.
      - ``vce_max_v`` over every HBT (26, listed from the expanded netlist, worst named in
        the log) in the eye, pd, wake, startup and sleep benches at all corners. Run;
-       worst @R5@ (extracted).
+       worst 1.43 V (wake, ff_cold, extracted).
    * - R6
      - A self-gated sequencer clock deadlocks or never powers down.
      - high
@@ -72,7 +72,7 @@ figures marked "schematic" from ``signoff sim ... --schematic`` runs of the same
        the sequencer's own ``busy`` (synchroniser or bias still on), so it opens on a
        rising en and closes only after bias_en has dropped.
      - wake bench (en rises and falls, ready and the tone checked) and sleep bench
-       (``sleep_current`` row: @SLEEPI@ from every rail 2 us after en falls at 100 C, so
+       (``sleep_current`` row: 3.9 uA at tt and 5.3 uA at most over the corners (extracted) from every rail 2 us after en falls at 100 C, so
        the clock gate has closed). The sequencer's own bench at several en phases is not
        yet built.
    * - R7
@@ -117,7 +117,7 @@ figures marked "schematic" from ``signoff sim ... --schematic`` runs of the same
      - Load steps on vb, vterm and vcas with the cells running; the dip below the settled
        level (about 20 % for 45 degrees of phase margin) and the ripple with no stimulus.
      - loop bench, rows ``bias_loop_damping`` and ``bias_loop_quiet`` at all corners:
-       undershoot @LOOP@, no ripple without a stimulus (extracted). Run. A loop-gain
+       undershoot 11.5 % at most (ff_cold), no ripple without a stimulus (extracted). Run. A loop-gain
        run with the loop broken is not made; the step response stands in for it.
    * - S6
      - The cascode bases are at high impedance in power-down.

@@ -286,3 +286,8 @@ alterparam after a sourced deck
    collector-emitter script it sources after the first run is a deck of its own, which
    replaces the circuit. Both runs are made first and the script is read last, once for
    each run's plot.
+
+Timestep too small in the eye bench
+   On the extraction at ff_hot the eye run stopped at 3.9 ns with a timestep too small at a
+   cell's Q2 (sign-off run). The eye bench now runs like the wake bench, at the default
+   reltol with a 1 Tohm shunt on every node.
