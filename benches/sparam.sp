@@ -28,7 +28,7 @@ let s22_db = db(S_2_2)
 let delta = S_1_1*S_2_2 - S_1_2*S_2_1
 let s11_conj = real(S_1_1) - j(imag(S_1_1))
 let mu = (1 - mag(S_1_1)^2) / (mag(S_2_2 - s11_conj*delta) + mag(S_1_2*S_2_1))
-let s21_1g_db = -999
+let s21_1g = -999
 let bw3db = 0
 let mu_min = -999
 let s11_max_db = 999
@@ -37,7 +37,9 @@ let s21_lf_max = 999
 let s21_lf_min = -999
 
 * meas sp crashes this ngspice; meas ac reads the sp plot
-meas ac s21_1g_db find s21_db at=1e9
+* measured under another name, so that the figure is printed once a run for the mismatch statistics
+meas ac s21_1g find s21_db at=1e9
+let s21_1g_db = s21_1g
 let s21_3db = s21_1g_db - 3
 meas ac bw3db when s21_db=s21_3db fall=1 from=1e9
 meas ac mu_min min mu from=1e8 to=1e11

@@ -177,7 +177,9 @@ figures marked "schematic" from ``signoff sim ... --schematic`` runs of the same
        instances at a ratio of 16, the replica's Q1 as two instances): power sigma 6.2 to
        2.5 mW (schematic). k raised from 0.71 to 0.80 (+1 dB everywhere).
      - sparam at the crossings and over 20 samples: schematic worst crossing 10.84 dB;
-       extracted @B5@. Flatness at two crossings stays over 0.3 dB: see Crossings.
+       extracted 10.85 dB there, and over 20 samples 10.40 to 11.37 dB, mean less three
+       sigma 10.14 dB. Flatness at that crossing stays over 0.3 dB (0.32 dB, extracted): see
+       Crossings.
    * - B6
      - Power-down entry took the cells' Q2 to 1.494 V at ss, wcs, 0 C, 2.625 V, low
        passives (sleep bench).
@@ -287,13 +289,15 @@ What failed, and what was done:
 - Gain margin with slow devices and low passives (B5): mended at the cause, the divider
   ratio and the bias current's spread. ``signoff/crossed.toml`` keeps S21 at 1 GHz at the
   three crossings that failed and its mean less three sigma over 20 samples at the lowest
-  one, on the extraction: @XC@.
+  one, on the extraction: 10.85, 14.01 and 11.85 dB, and 10.14 dB for the mean less three
+  sigma (sigma 0.23 dB).
 - Flatness (the project's 0.3 dB row) at the two crossings where resistors and capacitors
-  move against the HBTs: 0.47 and 0.38 dB first, 0.36 dB on the final schematic, because
-  the thermal droop below 30 MHz and the divider's high-frequency ratio both follow the
-  HBT corner while the compensating base network follows the resistors. It is kept as a
-  row of ``signoff/crossed.toml``; where it is missed it stands in ``signoff/pending`` with
-  its figure.
+  move against the HBTs: 0.47 and 0.38 dB first, 0.36 dB on the final schematic, and on
+  the extraction 0.32 dB with slow devices and low passives, 0.22 dB with fast devices and
+  high passives (0.29 dB slow and cold at high supply). The thermal droop below 30 MHz and
+  the divider's high-frequency ratio follow the HBT corner, while the compensating base
+  network follows the resistors. It is a row of ``signoff/crossed.toml`` and stands in
+  ``signoff/pending`` with its figure.
 - Collector-emitter margin at power-down entry (B6): mended, row ``vce_sleep`` (1.45 V)
   at that crossing in ``signoff/crossed.toml``.
 - The replica's Q1 at wake-up, met at the slow, cold, high-supply crossing after the PTAT
