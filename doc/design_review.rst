@@ -186,7 +186,7 @@ figures marked "schematic" from ``signoff sim ... --schematic`` runs of the same
      - high
      - vhold at 0.52 vcc (and its capacitors in the same ratio), which gives Q2 the 0.08 V
        that the falling bases take from the cascode nodes when the bias lets go.
-     - sleep bench at that crossing: 1.416 V (schematic), @B6@ (extracted), row
+     - sleep bench at that crossing: 1.416 V (schematic), 1.40 V (extracted), row
        ``vce_sleep`` of 1.45 V in ``signoff/crossed.toml``. Run.
 
 Crossings
