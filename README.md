@@ -49,8 +49,8 @@ schematic.
 Figures at the typical corner (tt, 2.5 V, 27 C). The schematic column is from the transistor
 schematic with estimated wire loads, made by `make typ_schematic`; the extracted column
 simulates the four drawn blocks' extraction, with the estimated wiring between them, and
-comes from the CI sign-off run (`signoff run signoff/pulda.toml`), which `make typ` repeats
-at tt. The worst figures over the five corners and the mismatch samples are in
+comes from a run of `.ci/run` on a clean clone (`signoff run signoff/pulda.toml`), which
+`make typ` repeats at tt. The worst figures over the five corners and the mismatch samples are in
 `doc/design_review.rst`.
 
 | Figure | Schematic | Extracted | Limit | Bench |
