@@ -46,12 +46,14 @@ def read_columns(path):
     return time, values
 
 
-def read_wrdata(path, column=1):
-    """Time and one signal of a wrdata file, counted from 1."""
+def read_wrdata(path, *columns):
+    """Time and the given signals of a wrdata file, counted from 1 (the first by default)."""
     time, values = read_columns(path)
-    if not 1 <= column <= values.shape[1]:
-        raise EyeError(f"{path}: no signal {column}, only {values.shape[1]}")
-    return time, values[:, column - 1]
+    columns = columns or (1,)
+    for column in columns:
+        if not 1 <= column <= values.shape[1]:
+            raise EyeError(f"{path}: no signal {column}, only {values.shape[1]}")
+    return (time, *(values[:, column - 1] for column in columns))
 
 
 def latency(output, reference, most):
@@ -125,8 +127,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        time, value = read_wrdata(args.wrdata, args.column)
-        _, reference = read_wrdata(args.wrdata, args.reference)
+        time, value, reference = read_wrdata(args.wrdata, args.column, args.reference)
         height = eye_height(time, value, reference, args.ui, args.skip)
     except EyeError as error:
         print(f"eye: {error}", file=sys.stderr)
