@@ -26,9 +26,12 @@ xnext ready_load ready vdd_drv 0 sg13g2_inv_1
 * settled 180 ns on (over five time constants at every corner), and the time constant itself
 ivcas 0 xdut.xamp.xcore.vcas pwl(0 0 200n 0 200.1n 10u)
 
+* The sequencer's bridges are XSPICE devices, for which ngspice drops trtol from 7 to 1 for
+* the whole circuit. They are event-driven and keep no analog state, so trtol stays at 7.
 .options method=gear
 .control
 set num_threads=1
+set xtrtol=7
 * steps up to 500 ps between the clock's edges; nothing else moves in power-down
 tran 20p 380n 0 500p
 meas tran i_vcc avg i(vcc) from=150n to=200n

@@ -22,9 +22,14 @@ rload out vcc 50
 xdut in out vcc vdd_core vdd_seq 0 clk rst_n en ready pulda
 xnext ready_load ready vdd_drv 0 sg13g2_inv_1
 
-.options method=gear rshunt=1e12
+* The sequencer's bridges are XSPICE devices, for which ngspice drops trtol from 7 to 1 for
+* the whole circuit. They are event-driven and keep no analog state, so trtol stays at 7.
+* A 10 Tohm shunt on every node for the HBTs' start from zero current. With 1 Tohm the
+* operating point at tt and 100 C diverged under KLU.
+.options method=gear rshunt=1e13
 .control
 set num_threads=1
+set xtrtol=7
 tran 20p 2.1u 0 1n
 meas tran i_vcc avg i(vcc) from=1.9u to=2.1u
 meas tran i_core avg i(vcore) from=1.9u to=2.1u

@@ -27,12 +27,16 @@ rload out vcc 50
 xdut in out vcc vdd_core vdd_seq 0 clk rst_n en ready pulda
 xnext ready_load ready vdd_drv 0 sg13g2_inv_1
 
+* The sequencer's bridges are XSPICE devices, for which ngspice drops trtol from 7 to 1 for
+* the whole circuit. They are event-driven and keep no analog state, so trtol stays at 7.
 * reltol at its default and a 1 Tohm shunt on every node: without them the HBTs, which
 * start from zero current with self-heating, stop the run with a timestep too small
 .options method=gear rshunt=1e12
 .control
 set num_threads=1
-tran 2p 175n 0 10p
+set xtrtol=7
+* steps of at most 20 ps, 50 a tone period: the tone gain moves by 0.003 dB against 10 ps
+tran 2p 175n 0 20p
 wrdata wake_out.txt v(out) v(in) v(en) v(ready)
 
 * vb and vterm when the cells first turn on, against their settled values
