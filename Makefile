@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 LAYOUT := termination gain_cell bias power_down
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typ typ_schematic corners mc test rtl plots clean layout gds
+.PHONY: all typ typ_schematic corners mc test rtl plots clean layout gds model model_params seq flow
 
 all: typ
 
@@ -45,6 +45,22 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py build/layout/npn/stamp
 	mkdir -p build/layout
 	$(MAGIC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# the real-number model, fitted to its own transistor runs at typical
+model: rtl gds
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model
+
+# refreshes the committed typical parameters, which the sequencer bench compiles with
+model_params: model
+	cp build/model/spec/model/tt/pulda_params.svh model/pulda_params.svh
+
+# the sequencer's bench and reset test in Icarus
+seq:
+	bash tb/run_seq.sh
+
+# the sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	bash flow/run.sh
 
 plots: gds
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib

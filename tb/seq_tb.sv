@@ -1,0 +1,267 @@
+// Self-checking bench of the sequencer inside the real-number model
+`timescale 1ns / 1ps
+
+module seq_tb;
+
+    localparam real PERIOD = 4.0;
+    localparam int SEED = 7411;
+    localparam int BURSTS = 200;
+    localparam int WAKE_LIMIT_CYCLES = 16;
+    localparam int POWER_DOWN_LIMIT_CYCLES = 24;
+    localparam int SETTLE_DOWN_CYCLES = 30;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic en = 1'b0;
+    logic ready;
+    real in = 0.0;
+    real vcc = 2.5;
+    real out;
+
+    int failures = 0;
+    integer seed = SEED;
+
+    // The model steps at 10 ps here, not its 1 ps default. The checks read its gain, which
+    // is exact at every step, and the run takes seconds instead of minutes.
+    pulda #(.STEP_PS(10.0)) dut (
+        .in(in),
+        .out(out),
+        .vcc(vcc),
+        .en(en),
+        .clk(clk),
+        .rst_n(rst_n),
+        .ready(ready)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    task automatic fail(input string message);
+        failures++;
+        $display("FAIL %0.3f ns: %s", $realtime, message);
+    endtask
+
+    // unknown outputs after the first reset
+    logic [6:0] seen_unknown = '0;
+    always @(negedge clk) begin
+        if (rst_n === 1'b1) begin
+            check_known(0, dut.u_seq.bias_en, "bias_en");
+            check_known(1, dut.u_seq.start, "start");
+            check_known(2, dut.u_seq.cascode, "cascode");
+            check_known(3, dut.u_seq.clamp, "clamp");
+            check_known(4, ready, "ready");
+            check_known(5, dut.u_seq.busy, "busy");
+            check_known(6, dut.gclk, "gclk");
+        end
+    end
+
+    task automatic check_known(input int index, input logic value, input string name);
+        if ($isunknown(value) && !seen_unknown[index]) begin
+            seen_unknown[index] = 1'b1;
+            fail({name, " unknown"});
+        end
+    endtask
+
+    // start: exactly one cycle, with bias_en, once a wake-up
+    int start_cycles = 0;
+    int starts = 0;
+    logic bias_before = 1'b0;
+    always @(negedge clk) begin
+        if (dut.u_seq.start === 1'b1) begin
+            start_cycles++;
+            if (start_cycles == 2) fail("start high for more than one cycle");
+        end else begin
+            start_cycles = 0;
+        end
+
+        if (dut.u_seq.bias_en === 1'b1 && bias_before !== 1'b1 && dut.u_seq.start !== 1'b1)
+            fail("bias_en rose without a start pulse");
+        bias_before = dut.u_seq.bias_en;
+    end
+
+    always @(posedge dut.u_seq.start) begin
+        starts++;
+        if (starts == 2) fail("second start pulse in one wake-up");
+    end
+
+    always @(negedge dut.u_seq.bias_en) starts = 0;
+
+    // ready only once the gain is within 1 dB of its settled value
+    real error_db;
+    always @(posedge ready) begin
+        if (!(dut.gain_final > 0.0)) begin
+            fail($sformatf("ready rose with gain_final at %g", dut.gain_final));
+        end else if (!(dut.gain > 0.0)) begin
+            fail("ready rose with no gain");
+        end else begin
+            error_db = 20.0 * $log10(dut.gain / dut.gain_final);
+            if (error_db > 1.0 || error_db < -1.0)
+                fail($sformatf("ready rose with the gain %0.2f dB from its final value", error_db));
+        end
+    end
+
+    // power-down order: ready low and clamp high before bias_en falls
+    real clamp_rise = -1.0;
+    real ready_fall = -1.0;
+    always @(posedge dut.u_seq.clamp) clamp_rise = $realtime;
+    always @(negedge ready) ready_fall = $realtime;
+
+    // The order is judged a picosecond after bias_en falls, so that a clamp or ready
+    // edge in the same time step has been recorded whatever the event order.
+    real bias_fall_order;
+    always @(negedge dut.u_seq.bias_en) begin
+        if (rst_n === 1'b1) begin
+            bias_fall_order = $realtime;
+            #0.001;
+            if (dut.u_seq.clamp !== 1'b1 || !(clamp_rise < bias_fall_order))
+                fail("bias_en fell before the cells were clamped");
+            if (ready !== 1'b0 || !(ready_fall < bias_fall_order))
+                fail("bias_en fell before ready was low");
+        end
+    end
+
+    // clock gate closed in OFF with en low
+    real en_fall = 0.0;
+    real bias_fall = 0.0;
+    bit gate_flagged = 1'b0;
+    always @(negedge en) en_fall = $realtime;
+    always @(negedge dut.u_seq.bias_en) bias_fall = $realtime;
+    always @(posedge en) gate_flagged = 1'b0;
+
+    // en needs two gated edges to leave the synchroniser, and busy then closes the
+    // gate for the edge after bias_en falls. The check waits a picosecond so that an
+    // en edge in the same time step has been recorded.
+    always @(posedge dut.gclk) begin
+        #0.001;
+        if (!gate_flagged && en === 1'b0 && dut.u_seq.bias_en === 1'b0
+                && dut.u_seq.state.name() == "OFF"
+                && $realtime >= en_fall + 3.0 * PERIOD
+                && $realtime > bias_fall + PERIOD / 2.0) begin
+            gate_flagged = 1'b1;
+            fail("gclk still running in OFF with en low");
+        end
+    end
+
+    // every wake-up reaches ready
+    int high_cycles = 0;
+    always @(negedge clk) begin
+        if (rst_n === 1'b1 && en === 1'b1) begin
+            high_cycles++;
+            if (high_cycles == WAKE_LIMIT_CYCLES && ready !== 1'b1)
+                fail($sformatf("no ready %0d cycles after en rose", WAKE_LIMIT_CYCLES));
+        end else begin
+            high_cycles = 0;
+        end
+    end
+
+    // every power-down reaches OFF
+    bit down_flagged = 1'b0;
+    always @(posedge en) down_flagged = 1'b0;
+    always @(negedge clk) begin
+        #0.001;
+        if (rst_n === 1'b1 && en === 1'b0 && !down_flagged && dut.u_seq.bias_en !== 1'b0
+                && $realtime >= en_fall + POWER_DOWN_LIMIT_CYCLES * PERIOD) begin
+            down_flagged = 1'b1;
+            fail($sformatf("bias_en still high %0d cycles after en fell", POWER_DOWN_LIMIT_CYCLES));
+        end
+    end
+
+    // states in which a falling en was seen, and wake-ups from STOP
+    string state_name = "";
+    string next_name;
+    int dropped_settle = 0;
+    int dropped_cascode = 0;
+    int dropped_release = 0;
+    int dropped_on = 0;
+    int stop_rewakes = 0;
+    always @(negedge clk) begin
+        next_name = dut.u_seq.state.name();
+        if (next_name == "STOP" && state_name != "STOP") begin
+            if (state_name == "SETTLE") dropped_settle++;
+            if (state_name == "CASCODE") dropped_cascode++;
+            if (state_name == "RELEASE") dropped_release++;
+            if (state_name == "ON") dropped_on++;
+        end
+        if (state_name == "STOP" && next_name == "CASCODE") stop_rewakes++;
+        state_name = next_name;
+    end
+
+    // stimulus
+    task automatic cycles(input int count);
+        repeat (count) @(posedge clk);
+    endtask
+
+    task automatic after_edge(input real phase);
+        @(posedge clk);
+        if (phase > 0.0) #(phase);
+    endtask
+
+    real phases[6] = '{0.0, 0.1, 1.0, 2.0, 3.0, 3.9};
+
+    initial begin
+        cycles(3);
+        #1.3 rst_n = 1'b1;
+        cycles(4);
+
+        // full wake-ups, en raised and dropped at several clock phases
+        foreach (phases[i]) begin
+            after_edge(phases[i]);
+            en = 1'b1;
+            cycles(25);
+            after_edge(phases[(i + 3) % 6]);
+            en = 1'b0;
+            cycles(SETTLE_DOWN_CYCLES);
+        end
+
+        // en dropped at every cycle of the wake-up
+        for (int hold = 1; hold <= 14; hold++) begin
+            for (int side = 0; side < 2; side++) begin
+                after_edge(0.7);
+                en = 1'b1;
+                cycles(hold);
+                #(side == 0 ? 0.5 : 2.5);
+                en = 1'b0;
+                cycles(SETTLE_DOWN_CYCLES);
+            end
+        end
+
+        // en raised again at every cycle of the power-down count
+        for (int gap = 1; gap <= 20; gap++) begin
+            after_edge(1.6);
+            en = 1'b1;
+            cycles(20);
+            after_edge(2.4);
+            en = 1'b0;
+            cycles(gap);
+            #(gap % 2 == 0 ? 0.3 : 3.1);
+            en = 1'b1;
+            cycles(20);
+            after_edge(0.9);
+            en = 1'b0;
+            cycles(SETTLE_DOWN_CYCLES);
+        end
+
+        // bursts of random length and phase
+        for (int burst = 0; burst < BURSTS; burst++) begin
+            after_edge(0.1 * ($unsigned($random(seed)) % 40));
+            en = 1'b1;
+            cycles(1 + $unsigned($random(seed)) % 30);
+            #(0.1 * ($unsigned($random(seed)) % 40));
+            en = 1'b0;
+            cycles(1 + $unsigned($random(seed)) % 30);
+        end
+        cycles(SETTLE_DOWN_CYCLES);
+
+        // coverage of the stimulus itself
+        if (dropped_settle == 0) fail("en never fell in SETTLE");
+        if (dropped_cascode == 0) fail("en never fell in CASCODE");
+        if (dropped_release == 0) fail("en never fell in RELEASE");
+        if (dropped_on == 0) fail("en never fell in ON");
+        if (stop_rewakes == 0) fail("en never rose again in STOP");
+        $display("en fell in SETTLE %0d, CASCODE %0d, RELEASE %0d, ON %0d times; rose in STOP %0d times",
+                 dropped_settle, dropped_cascode, dropped_release, dropped_on, stop_rewakes);
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
