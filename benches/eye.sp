@@ -20,7 +20,8 @@ xamp in out vcc vdd_core 0 bias_en start cascode clamp amp
 
 * reltol at its default and a 1 Tohm shunt on every node, as in the wake bench: on the
 * extraction at ff_hot the run stopped with a timestep too small at a cell's Q2
-.options method=gear rshunt=1e12
+* KLU halves the run time on the extracted blocks
+.options klu method=gear rshunt=1e12
 .control
 set num_threads=1
 tran 0.5p 9.55n 0 1p

@@ -26,9 +26,10 @@ xnext ready_load ready vdd_drv 0 sg13g2_inv_1
 * settled 180 ns on (over five time constants at every corner), and the time constant itself
 ivcas 0 xdut.xamp.xcore.vcas pwl(0 0 200n 0 200.1n 10u)
 
-* The sequencer's bridges are XSPICE devices, for which ngspice drops trtol from 7 to 1 for
-* the whole circuit. They are event-driven and keep no analog state, so trtol stays at 7.
-.options method=gear
+* KLU halves the run time on the extracted blocks. The sequencer's bridges are XSPICE
+* devices, for which ngspice drops trtol from 7 to 1 for the whole circuit; they keep no
+* analog state, so trtol stays at 7.
+.options klu method=gear
 .control
 set num_threads=1
 set xtrtol=7

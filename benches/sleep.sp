@@ -22,11 +22,11 @@ rload out vcc 50
 xdut in out vcc vdd_core vdd_seq 0 clk rst_n en ready pulda
 xnext ready_load ready vdd_drv 0 sg13g2_inv_1
 
-* The sequencer's bridges are XSPICE devices, for which ngspice drops trtol from 7 to 1 for
-* the whole circuit. They are event-driven and keep no analog state, so trtol stays at 7.
-* A 10 Tohm shunt on every node for the HBTs' start from zero current. With 1 Tohm the
-* operating point at tt and 100 C diverged under KLU.
-.options method=gear rshunt=1e13
+* KLU halves the run time on the extracted blocks. The 10 Tohm shunt on every node carries
+* the HBTs through their start from zero current; at 1 Tohm the KLU operating point at tt
+* and 100 C diverged. The sequencer's bridges are XSPICE devices, for which ngspice drops
+* trtol from 7 to 1 for the whole circuit; they keep no analog state, so trtol stays at 7.
+.options klu method=gear rshunt=1e13
 .control
 set num_threads=1
 set xtrtol=7

@@ -31,7 +31,8 @@ vload vcc load 0
 
 xamp in out vcc vdd_core 0 bias_en start cascode clamp amp
 
-.options method=gear reltol=1e-4
+* KLU halves the run time on the extracted blocks
+.options klu method=gear reltol=1e-4
 .control
 set num_threads=1
 listing e > listing.txt

@@ -27,11 +27,12 @@ rload out vcc 50
 xdut in out vcc vdd_core vdd_seq 0 clk rst_n en ready pulda
 xnext ready_load ready vdd_drv 0 sg13g2_inv_1
 
-* The sequencer's bridges are XSPICE devices, for which ngspice drops trtol from 7 to 1 for
-* the whole circuit. They are event-driven and keep no analog state, so trtol stays at 7.
-* reltol at its default and a 1 Tohm shunt on every node: without them the HBTs, which
-* start from zero current with self-heating, stop the run with a timestep too small
-.options method=gear rshunt=1e12
+* KLU halves the run time on the extracted blocks. reltol stays at its default, with a
+* 1 Tohm shunt on every node: without them the HBTs, which start from zero current with
+* self-heating, stop the run with a timestep too small. The sequencer's bridges are XSPICE
+* devices, for which ngspice drops trtol from 7 to 1 for the whole circuit; they keep no
+* analog state, so trtol stays at 7.
+.options klu method=gear rshunt=1e12
 .control
 set num_threads=1
 set xtrtol=7

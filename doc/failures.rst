@@ -291,3 +291,30 @@ Timestep too small in the eye bench
    On the extraction at ff_hot the eye run stopped at 3.9 ns with a timestep too small at a
    cell's Q2 (sign-off run). The eye bench now runs like the wake bench, at the default
    reltol with a 1 Tohm shunt on every node.
+
+Sign-off over its time aim
+   The clean-clone CI took 55 to 61 minutes, against 30. Three causes. ngspice drops trtol
+   from 7 to 1 for the whole circuit when XSPICE devices are present, which the
+   sequencer's bridges are, so the wake, power-down and sleep runs took several times the
+   steps they need; the bridges keep no analog state, and ``set xtrtol=7`` restores the
+   usual truncation control (sleep at tt from 33,500 to 20,800 steps). The wake bench's
+   10 ps step limit held it at 17,500 steps; 20 ps moves the tone gain by 0.003 dB. The
+   default sparse solver spent half the time of the long transients factoring; KLU halves
+   it with the same figures (pd and eye at tt). The three configurations now run side by
+   side.
+
+Operating point under KLU
+   With KLU in every run, two operating points diverged where the default solver found
+   them: the sleep run at tt and 100 C (a NaN in an HBT's self-heating during gmin
+   stepping, with a 1 Tohm shunt; 0.1 and 10 Tohm converge), and the sparam run with the
+   termination fault planted. KLU is now set in the five long transient benches alone,
+   where every corner converged, and the sleep bench's shunt is 10 Tohm. The S-parameter,
+   loop and model runs keep the default solver.
+
+Planted faults that were tried and left out
+   The gain cell's degeneration at twice its length (1 um) takes S21 at 1 GHz to 10.6 dB
+   at ss_hot, still over 9 dB, so no row fails and the slip is not a fault of the
+   design's figures. Drawn 6 um wide instead of 60 um, the layout script's plates short vb
+   to the substrate and the block can't be extracted, which is no catch. The faults in
+   use return the input termination to vb (caught by S21 flatness, and moving the model's
+   gain) and join the output taps in reverse order (caught by the bandwidth).
