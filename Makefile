@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 LAYOUT := termination gain_cell bias power_down
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typ typ_schematic corners mc test rtl plots clean layout gds model model_params seq flow
+.PHONY: all typ typ_schematic corners mc test rtl plots clean layout gds model model_params seq flow noise datasheet
 
 all: typ
 
@@ -62,10 +62,18 @@ seq:
 flow:
 	bash flow/run.sh
 
+# noise figure and output noise density at the five corners
+noise: rtl gds
+	signoff sim $(CONFIG) noise --corner tt,$(CORNERS) --samples 0 --out build/noise
+
+# the datasheet's curves and results table, from a whole sign-off run (.ci/run or signoff run)
 plots: gds
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plots.py
 	$(PYTHON_EXE) layout/render.py
+
+datasheet: plots
+	$(PYTHON) doc/results.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -56,6 +56,10 @@ echo "s11_max_db = $&s11_max_db"
 echo "s22_max_db = $&s22_max_db"
 echo "s21_flat_db = $&s21_flat_db"
 wrdata sparam_out.txt s21_db s11_db s22_db mu
+* Touchstone copy for system simulation, in the run's folder under build/; wrs2p takes
+* the reference impedance from Rbase, which sp leaves out
+let Rbase = 50
+wrs2p pulda.s2p
 
 * active power from both rails, the load's share of vcc included
 tran 10p 3n

@@ -29,13 +29,11 @@ xnext ready_load ready vdd_drv 0 sg13g2_inv_1
 
 * KLU halves the run time on the extracted blocks. reltol stays at its default, with a
 * 1 Tohm shunt on every node: without them the HBTs, which start from zero current with
-* self-heating, stop the run with a timestep too small. The sequencer's bridges are XSPICE
-* devices, for which ngspice drops trtol from 7 to 1 for the whole circuit; they keep no
-* analog state, so trtol stays at 7.
+* self-heating, stop the run with a timestep too small. trtol stays at the 1 that ngspice
+* sets beside the sequencer's XSPICE bridges: at 7 the PTAT core stopped the run at ss.
 .options klu method=gear rshunt=1e12
 .control
 set num_threads=1
-set xtrtol=7
 * steps of at most 20 ps, 50 a tone period: the tone gain moves by 0.003 dB against 10 ps
 tran 2p 175n 0 20p
 wrdata wake_out.txt v(out) v(in) v(en) v(ready)

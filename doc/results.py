@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+"""Writes the datasheet's results tables (doc/results*.rst) from the figures of whole sign-off
+runs of signoff/pulda.toml and signoff/crossed.toml, and of the noise bench's runs."""
+
+import argparse
+import csv
+import os
+import re
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIGS = ("pulda", "crossed")
+SOURCES = {
+    "model": "model, fitted to its own transistor runs",
+    "seq": "logic, Icarus",
+    "flow": "routed sequencer, OpenSTA",
+}
+EXTRACTED = "extracted core"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+MODEL_FIGURES = ("gain_db", "fn_ghz", "zeta", "out_limit_v", "wake_settle_ns", "s21_1g_db", "s21_model_db",
+                 "s21_error_db", "eye_prbs15_v", "burst_failures")
+NOISE_FIGURES = ("nf_1g_db", "nf_10g_db", "nf_32g_db", "nf_max_db", "out_noise_1g_nv", "out_noise_rms_mv")
+# the eye's noise-free opening less 2 Q sigma of the output noise, Q for a bit error ratio of 1e-12
+Q_1E12 = 7.03
+FIGURE = re.compile(r"^(\w+) = (-?[0-9.eE+-]+)$")
+
+
+class ResultsError(Exception):
+    pass
+
+
+def rows(config):
+    """Every [[spec]] row of a configuration and of the files that it includes."""
+    found = []
+    path = os.path.join(ROOT, "signoff", f"{config}.toml")
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    if "include" in data:
+        with open(os.path.join(ROOT, data["include"]), "rb") as handle:
+            found += tomllib.load(handle).get("spec", [])
+    return found + data.get("spec", [])
+
+
+def figures(runs, config):
+    path = os.path.join(runs, config, "spec", "values.csv")
+    if not os.path.exists(path):
+        raise ResultsError(f"{path} is missing; run signoff run signoff/{config}.toml first")
+    table = {}
+    with open(path) as handle:
+        for line in csv.DictReader(handle):
+            table.setdefault(line["row"], []).append((line["where"], float(line["value"])))
+    return table
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def table_rows(config, runs):
+    values = figures(runs, config)
+    out = []
+    for row in rows(config):
+        name = row["name"]
+        if name not in values:
+            raise ResultsError(f"{config}: no figure of {name} in the run")
+        high = "max" in row
+        where, worst = (max if high else min)(values[name], key=lambda item: item[1])
+        limit = f"at most {number(row['max'])}" if high else f"at least {number(row['min'])}"
+        limit += f" {row.get('unit', '')}".rstrip()
+        met = worst <= row["max"] if high else worst >= row["min"]
+        if row.get("stretch"):
+            status = "stretch, met" if met else "stretch, not met"
+        else:
+            status = "met" if met else "**not met**"
+        source = SOURCES.get(row["figure"].split(".")[0], EXTRACTED)
+        out.append((f"``{name}``", limit, f"{number(worst)} {row.get('unit', '')}".rstrip(), where, source,
+                    f"signoff run signoff/{config}.toml", status))
+    return out
+
+
+def logged(path, names):
+    """The named 'name = number' figures of a run's log, every one of them."""
+    if not os.path.exists(path):
+        raise ResultsError(f"{path} is missing")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            match = FIGURE.match(line.strip())
+            if match and match.group(1) in names:
+                found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ResultsError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def model_rows(runs):
+    body = []
+    for corner in CORNERS:
+        found = logged(os.path.join(runs, "pulda", "spec", "model", corner, "command.log"), MODEL_FIGURES)
+        body.append((corner, *(number(found[name]) for name in MODEL_FIGURES)))
+    return body
+
+
+def noise_rows(runs, noise_runs):
+    eyes = dict(figures(runs, "pulda")["eye"])
+    body = []
+    for corner in CORNERS:
+        found = logged(os.path.join(noise_runs, "noise", corner, "run.log"), NOISE_FIGURES)
+        closed = 2 * Q_1E12 * found["out_noise_rms_mv"] * 1e-3
+        body.append((corner, *(number(found[name]) for name in NOISE_FIGURES), number(eyes[corner]),
+                     number(eyes[corner] - closed)))
+    return body
+
+
+def rst_table(header, body):
+    widths = [max(len(cell) for cell in column) for column in zip(header, *body)]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
+    lines += [" ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in body]
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default=os.path.join(ROOT, "build", "signoff"),
+                        help="folder that holds the sign-off runs, one folder a configuration")
+    parser.add_argument("--noise-runs", help="spec folder of the noise bench's runs (default: the pulda run's)")
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for the three tables")
+    args = parser.parse_args(argv)
+    noise_runs = args.noise_runs or os.path.join(args.runs, "pulda", "spec")
+    header = ("Row", "Limit", "Worst", "Where", "Source", "Run", "Status")
+    try:
+        sections = [(config, table_rows(config, args.runs)) for config in CONFIGS]
+        model = model_rows(args.runs)
+        noise = noise_rows(args.runs, noise_runs)
+    except ResultsError as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+
+    stamp = [".. Generated by doc/results.py from the sign-off runs' figures; do not edit.", ""]
+    text = list(stamp)
+    for config, body in sections:
+        text += [f"``signoff/{config}.toml``", "", rst_table(header, body), ""]
+    tables = {
+        "results.rst": text,
+        "results_model.rst": stamp + [rst_table(("Corner",) + MODEL_FIGURES, model), ""],
+        "results_noise.rst": stamp + [rst_table(("Corner",) + NOISE_FIGURES + ("eye_v", "eye_noise_v"), noise), ""],
+    }
+    for name, lines in tables.items():
+        with open(os.path.join(args.out, name), "w") as handle:
+            handle.write("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -43,6 +43,9 @@ schematic.
 | `wire_loads` | `cells/wire_loads.sp` | estimated wiring between the drawn blocks, schematic only |
 | `core`, `amp`, `pulda` | `cells/*.sp` | the levels above |
 | `seq` | `rtl/seq.sv` | synchroniser, settle, cascode and ready counts, power-down order |
+| model | `model/pulda.sv`, `model/run.py` | real-number model with the sequencer inside, fitted at each corner to its own transistor runs |
+| sequencer bench | `tb/seq_tb.sv`, `tb/seq_reset_tb.sv` | self-checking bench around the model, and the reset test |
+| sequencer flow | `flow/` | the stock OpenROAD flow at 250 MHz, slow and fast corners with a 5 % derate |
 
 ## Results at typical
 
@@ -78,20 +81,17 @@ comes from a run of `.ci/run` on a clean clone (`signoff run signoff/pulda.toml`
 bench moved to the default reltol (see the design failures); the CI run before that change
 read 0.766 V, and the schematic column was made before it too.
 
-![S-parameters at typical](doc/sparam_tt.png)
-![Eye at 40 Gbit/s at typical](doc/eye_tt.png)
-
-The two plots are drawn by `make plots` (`doc/plots.py`) from the runs that `make typ`
-leaves in `build/typ`; the committed ones were drawn from the same decks' tt runs in the CI
-sign-off run on the extraction. The power-down current counts vcc, vdd_core and vdd_seq with the
-clock running; the sequencer's flip-flops run in co-simulation and add nothing to it.
+The datasheet (`doc/datasheet.rst`) gives every row at its worst corner, the curves over
+the five corners, the noise and the model's figures, each with the run that made it;
+`make datasheet` redraws its plots and results table from a whole sign-off run. The power-down
+current counts vcc, vdd_core and vdd_seq with the clock running; the sequencer's flip-flops
+run in co-simulation and add nothing to it, and their leakage is given beside it as an
+estimate from the routed sequencer's Liberty.
 
 The other corners and the 20 mismatch samples run in CI (`signoff run`) and with
-`make corners` and `make mc`. Rows that are not met, and parts not built yet (the
-real-number model, the sequencer's bench and flow, the circuit and logic faults and the
-datasheet), are listed in `signoff/pending`. The design review's cases and their
-covering runs are in `doc/design_review.rst`, and the failures met on the way in
-`doc/failures.rst`.
+`make corners` and `make mc`. Rows that are not met stand in `signoff/pending`. The design
+review's cases and their covering runs are in `doc/design_review.rst`, and the failures met
+on the way in `doc/failures.rst`.
 
 ## Drawn core
 
@@ -125,18 +125,24 @@ places the blocks as the floor plan assumes; the wiring between them is not draw
 
 ## Set-up
 
-The machine needs ngspice (45, with XSPICE and `d_cosim`), Icarus Verilog, Magic, netgen,
-Python 3 with NumPy and pytest, KLayout's Python module (`PYTHON_EXE` names a Python that
-has it), the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command.
-`signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed
-off. While rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
+The machine needs ngspice (45, with XSPICE, `d_cosim` and KLU), Icarus Verilog, Magic,
+netgen, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with NumPy
+and pytest, KLayout's Python module (`PYTHON_EXE` names a Python that has it), the IHP
+SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command. `signoff` is the
+project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. While rows
+stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
 
 ```
 make typ     # draws the blocks, then every bench at typical on their extraction
 make test    # the project's own tests
 ```
 
+`make model` fits and runs the model at typical, `make seq` runs the sequencer's bench and
+reset test, `make flow` takes the sequencer through the flow, and `make noise` runs the
+noise bench at the five corners.
+
 CI runs `.ci/run`, which installs what it needs, builds the sequencer and the drawn blocks,
 runs `make test`, and then runs `signoff run` whole on `signoff/core.toml`,
 `signoff/pulda.toml` and `signoff/crossed.toml` (the crossings of the specification's
-ranges that once failed a row).
+ranges that once failed a row), side by side. A clean clone takes about 18 minutes on
+8 cores.
