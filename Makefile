@@ -66,14 +66,14 @@ flow:
 noise: rtl gds
 	signoff sim $(CONFIG) noise --corner tt,$(CORNERS) --samples 0 --out build/noise
 
-# the datasheet's curves and results table, from a whole sign-off run (.ci/run or signoff run)
+# the datasheet's curves and tables, from a whole sign-off run and from make noise
 plots: gds
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --noise-runs build/noise/spec --noise-source "make noise"
 	$(PYTHON_EXE) layout/render.py
 
 datasheet: plots
-	$(PYTHON) doc/results.py
+	$(PYTHON) doc/results.py --noise-runs build/noise/spec
 
 test:
 	$(PYTHON) -m pytest -q tests

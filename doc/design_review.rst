@@ -101,8 +101,9 @@ figures marked "schematic" from ``signoff sim ... --schematic`` runs of the same
      - The clock is gated at the macro's entry by a kit clock-gating cell, and vdd_seq
        is counted in ``ipd_ua`` with the clock running.
      - pd bench: vdd_seq draws about 3 uA (the gate and the inverters). The flip-flops
-       run in co-simulation and draw no current there; their leakage from the flow's
-       power report is not yet available.
+       run in co-simulation and draw no current there; their leakage from the routed
+       sequencer's Liberty at the slow corner, 0.04 uA (flow bench), is added to the
+       worst power-down figure in the datasheet as an estimate (5.68 uA).
    * - S4
      - Clamping vb opens the replica loop, so the bias cannot settle before release.
      - high
@@ -136,8 +137,10 @@ figures marked "schematic" from ``signoff sim ... --schematic`` runs of the same
        no settle count).
      - wake bench, second burst 12 ns after en falls, timed from its own rising edge: rows
        ``rewake`` (40 ns) and ``rewake_ready_after_gain``, and ``vce_wake`` through both
-       bursts. Schematic 18 to 19 ns at the five corners; extracted 18 to 19 ns, with ``vce_wake`` 1.43 V at most through both bursts. Run. The
-       sequencer's own bench (en raised at every cycle of STOP) is not yet built.
+       bursts. Schematic 18 to 19 ns at the five corners; extracted 18 to 19 ns, with
+       ``vce_wake`` 1.43 V at most through both bursts. Run. The sequencer's own bench
+       (``seq``) raises en again 1 to 20 cycles after it falls, 122 times in STOP, with no
+       failure; the planted fault ``ready_with_release`` is caught by it.
    * - B2
      - With vdd_core up before vcc, the vcas hold's PMOS (vdd_core source, vcc well)
        conducted 0.24 mA into the unpowered vcc.
@@ -296,7 +299,8 @@ What failed, and what was done:
   the extraction 0.32 dB with slow devices and low passives, 0.22 dB with fast devices and
   high passives (0.29 dB slow and cold at high supply). The thermal droop below 30 MHz and
   the divider's high-frequency ratio follow the HBT corner, while the compensating base
-  network follows the resistors. It is a row of ``signoff/crossed.toml`` and stands in
+  network follows the resistors. Three attempts on the base network each moved the excess
+  to the cold end (design failures). It is a row of ``signoff/crossed.toml`` and stands in
   ``signoff/pending`` with its figure.
 - Collector-emitter margin at power-down entry (B6): mended, row ``vce_sleep`` (1.45 V)
   at that crossing in ``signoff/crossed.toml``.

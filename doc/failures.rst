@@ -318,3 +318,26 @@ Planted faults that were tried and left out
    to the substrate and the block can't be extracted, which is no catch. The faults in
    use return the input termination to vb (caught by S21 flatness, and moving the model's
    gain) and join the output taps in reverse order (caught by the bandwidth).
+
+S21 flatness at the crossings, three attempts
+   With slow devices and low resistors and capacitors at 100 C, S21 at 10 MHz stands
+   0.23 dB above its level at 100 MHz, and the flatness reads 0.321 dB on the extraction
+   (crossed configuration). At ff_cold the same step goes the other way, 0.22 dB low, so
+   the base network's low-frequency boost is centred between the two temperature ends, and
+   what is left is how much Q1's self-heating droop changes with temperature. Three changes
+   were tried on the schematic (sparam at the three crossings and the five corners, where
+   the schematic reads 0.357 dB at the crossing, 0.36 dB with fast devices and high
+   passives at 0 C, and 0.28 dB at the slow, cold, high-supply crossing):
+
+   1. Rc from 2.9 to 3.3 kohm, less boost: 0.297 dB at the crossing, but 0.395 dB with fast
+      devices and high passives.
+   2. Cc from 27 to 32 um square, the boost's corner lower: 0.328 and 0.395 dB.
+   3. A third of Rb in rhigh, whose -2300 ppm/K shrinks the boost when hot: 0.352 dB at the
+      crossing, 0.327 dB at the slow, cold, high-supply crossing, 0.217 dB fast and high.
+
+   Each moves the excess from one temperature end to the other. By hand, the boost (about
+   0.4 dB) would have to fall from some 0.6 dB at 0 C to 0.15 dB at 100 C to follow the
+   droop, where all of Rb in rhigh would move it by about a quarter. The row stays open with its extracted 0.321 dB; a Q1 with more
+   emitters, which lowers the droop itself, would mean a new cell layout. On the schematic
+   the bandwidth at ff_cold now lies beyond the sweep's 100 GHz, so the sparam bench finds
+   no -3 dB point there and fails that run, as it must; the sign-off runs the extraction.

@@ -135,12 +135,13 @@ def main(argv=None):
     parser.add_argument("--source", default="signoff run signoff/pulda.toml",
                         help="the run, as the plots' titles name it")
     parser.add_argument("--noise-runs", help="spec folder of the noise bench's runs, if not the same")
+    parser.add_argument("--noise-source", help="the noise runs, as the plot's title names them")
     args = parser.parse_args(argv)
     try:
         sparam(args.runs, args.source)
         eye(args.runs, args.source)
         wake(args.runs, args.source)
-        noise(args.noise_runs or args.runs, args.source)
+        noise(args.noise_runs or args.runs, args.noise_source or args.source)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,13 @@
 """Two-pole and tanh fits of the pulda model's parameters to transistor runs."""
 
+import os
+import sys
 from collections import namedtuple
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
+from eye import EyeError, read_columns  # noqa: E402
 
 TwoPole = namedtuple("TwoPole", "gain_db fn_hz zeta")
 
@@ -20,32 +25,16 @@ class FitError(Exception):
 def read_s21(path):
     """Frequency and S21 in dB from a wrdata file of one vector."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error.strerror}") from error
-
-    rows = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise FitError(f"{path}:{number}: not a number row: {line[:60]!r}") from error
-        if len(values) != 2:
-            raise FitError(f"{path}:{number}: expected frequency and S21, {len(values)} columns")
-        rows.append(values)
-
-    if len(rows) < 10:
-        raise FitError(f"{path}: {len(rows)} points, too few for a fit")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0) or data[0, 0] <= 0:
-        raise FitError(f"{path}: frequency does not increase from above zero")
-    return data[:, 0], data[:, 1]
+        freq, values = read_columns(path)
+    except EyeError as error:
+        raise FitError(str(error)) from error
+    if values.shape[1] != 1:
+        raise FitError(f"{path}: expected frequency and S21, {values.shape[1]} signals")
+    if freq.size < 10:
+        raise FitError(f"{path}: {freq.size} points, too few for a fit")
+    if freq[0] <= 0:
+        raise FitError(f"{path}: frequency does not start above zero")
+    return freq, values[:, 0]
 
 
 def two_pole_db(freq, gain_db, fn_hz, zeta):

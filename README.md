@@ -53,8 +53,10 @@ Figures at the typical corner (tt, 2.5 V, 27 C). The schematic column is from th
 schematic with estimated wire loads, made by `make typ_schematic`; the extracted column
 simulates the four drawn blocks' extraction, with the estimated wiring between them, and
 comes from a run of `.ci/run` on a clean clone (`signoff run signoff/pulda.toml`), which
-`make typ` repeats at tt. The worst figures over the five corners and the mismatch samples are in
-`doc/design_review.rst`.
+`make typ` repeats at tt. The schematic column was made before the benches moved to KLU and
+to ngspice's usual truncation tolerance beside the sequencer's bridges (see the design
+failures), which moved the power-down currents by up to 0.15 uA on the extraction. The
+worst figures over the five corners and the mismatch samples are in the datasheet.
 
 | Figure | Schematic | Extracted | Limit | Bench |
 |---|---|---|---|---|
@@ -65,21 +67,17 @@ comes from a run of `.ci/run` on a clean clone (`signoff run signoff/pulda.toml`
 | S21 flatness, 10 MHz to 5 GHz | 0.12 dB | 0.16 dB | 0.3 dB (project row) | sparam |
 | active power | 72.4 mW | 72.4 mW | at most 110 mW | sparam |
 | S21 over 20 mismatch samples | not run | 12.25 to 13.36 dB | at least 9 dB | sparam |
-| eye opening, 40 Gbit/s PRBS7 | 0.785 V | 0.780 V (1) | at least 0.35 V | eye |
+| eye opening, 40 Gbit/s PRBS7 | 0.785 V | 0.780 V | at least 0.35 V | eye |
 | en to tone within 1 dB | 30 ns | 30 ns | at most 40 ns | wake |
 | the same, en back 12 ns after falling | 18 ns | 18 ns | at most 40 ns (project row) | wake |
 | tone gain after ready | 12.51 dB | 12.48 dB | at least 9 dB | wake |
 | ready after the 1 dB point | 7.8 ns | 7.8 ns | at least 0 | wake |
-| power-down current at 100 C | 4.34 uA | 4.34 uA | at most 10 uA | pd |
-| current 2 us after en falls, 100 C | 3.90 uA | 3.91 uA | at most 10 uA (project row) | sleep |
+| power-down current at 100 C | 4.34 uA | 4.19 uA | at most 10 uA | pd |
+| current 2 us after en falls, 100 C | 3.90 uA | 3.78 uA | at most 10 uA (project row) | sleep |
 | highest HBT VCE (eye, power-down, wake) | 1.27 / 1.30 / 1.38 V | 1.24 / 1.30 / 1.36 V | at most 1.5 V | eye, pd, wake |
 | highest HBT VCE, both supply orders | 1.33 V | 1.31 V | at most 1.5 V (project row) | startup |
 | cell current after a supply ramp | 18.5 mA | 18.5 mA | at least 10 mA | startup |
 | bias loop undershoot after a load step | 2.4 % | 10.5 % | at most 20 % | loop |
-
-(1) From `signoff sim signoff/pulda.toml eye --corner tt` on the extraction, after the eye
-bench moved to the default reltol (see the design failures); the CI run before that change
-read 0.766 V, and the schematic column was made before it too.
 
 The datasheet (`doc/datasheet.rst`) gives every row at its worst corner, the curves over
 the five corners, the noise and the model's figures, each with the run that made it;
