@@ -67,7 +67,7 @@ noise: rtl gds
 	signoff sim $(CONFIG) noise --corner tt,$(CORNERS) --samples 0 --out build/noise
 
 # the datasheet's curves and tables, from a whole sign-off run and from make noise
-plots: gds
+plots: gds noise
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plots.py --noise-runs build/noise/spec --noise-source "make noise"
 	$(PYTHON_EXE) layout/render.py
