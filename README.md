@@ -142,5 +142,5 @@ noise bench at the five corners.
 CI runs `.ci/run`, which installs what it needs, builds the sequencer and the drawn blocks,
 runs `make test`, and then runs `signoff run` whole on `signoff/core.toml`,
 `signoff/pulda.toml` and `signoff/crossed.toml` (the crossings of the specification's
-ranges that once failed a row), side by side. A clean clone takes 21 to 24 minutes on
+ranges that once failed a row), side by side. A clean clone takes 21 to 27 minutes on
 8 cores.
