@@ -295,13 +295,18 @@ Timestep too small in the eye bench
 Sign-off over its time aim
    The clean-clone CI took 55 to 61 minutes, against 30. Three causes. ngspice drops trtol
    from 7 to 1 for the whole circuit when XSPICE devices are present, which the
-   sequencer's bridges are, so the wake, power-down and sleep runs took several times the
-   steps they need; the bridges keep no analog state, and ``set xtrtol=7`` restores the
-   usual truncation control (sleep at tt from 33,500 to 20,800 steps). The wake bench's
-   10 ps step limit held it at 17,500 steps; 20 ps moves the tone gain by 0.003 dB. The
-   default sparse solver spent half the time of the long transients factoring; KLU halves
-   it with the same figures (pd and eye at tt). The three configurations now run side by
-   side.
+   sequencer's bridges are, so the power-down and sleep runs took several times the steps
+   they need; the bridges keep no analog state, and ``set xtrtol=7`` restores the usual
+   truncation control (sleep at tt from 33,500 to 20,800 steps). The wake bench's 10 ps
+   step limit held it at 17,500 steps; 20 ps moves the tone gain by 0.003 dB. The default
+   sparse solver spent half the time of the long transients factoring; KLU halves it with
+   the same figures (pd and eye at tt). The three configurations now run side by side.
+
+Wake run at trtol 7
+   With ``xtrtol=7`` in the wake bench as well, the runs at ss_cold and ss_hot stopped at
+   155 ns with a timestep too small at the PTAT core's HBT (clean-clone CI). At 20 ps the
+   wake run is bound by its step limit, not by trtol, so it keeps the 1 that ngspice sets;
+   both corners then read 30 and 19 ns again.
 
 Operating point under KLU
    With KLU in every run, two operating points diverged where the default solver found
@@ -337,7 +342,8 @@ S21 flatness at the crossings, three attempts
 
    Each moves the excess from one temperature end to the other. By hand, the boost (about
    0.4 dB) would have to fall from some 0.6 dB at 0 C to 0.15 dB at 100 C to follow the
-   droop, where all of Rb in rhigh would move it by about a quarter. The row stays open with its extracted 0.321 dB; a Q1 with more
-   emitters, which lowers the droop itself, would mean a new cell layout. On the schematic
+   droop, where all of Rb in rhigh would move it by about a quarter. The row stays open
+   with its extracted 0.321 dB; a Q1 with more emitters, which lowers the droop itself,
+   would mean a new cell layout. On the schematic
    the bandwidth at ff_cold now lies beyond the sweep's 100 GHz, so the sparam bench finds
    no -3 dB point there and fails that run, as it must; the sign-off runs the extraction.
