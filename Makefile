@@ -5,7 +5,8 @@ BENCHES := sparam eye wake pd startup sleep loop
 CORNERS := ss_cold,ss_hot,ff_cold,ff_hot
 PYTHON ?= python3
 PYTHON_EXE ?= python3
-LAYOUT := termination gain_cell bias power_down
+BLOCKS := termination gain_cell bias power_down
+LAYOUT := $(BLOCKS)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all typ typ_schematic corners mc test rtl plots clean layout gds model model_params seq flow noise datasheet
@@ -31,10 +32,12 @@ corners: rtl gds
 mc: rtl gds
 	signoff sim $(CONFIG) sparam --corner tt --samples 20 --out build/mc
 
-# drawn core: the kit's HBT PCells, one Magic script a block, resistor markers, then sign-off
-gds: $(LAYOUT:%=build/layout/%.gds)
+# drawn core: the kit's HBT PCells, one Magic script a block, resistor markers, the whole
+# core from the blocks' GDS, then sign-off
+gds: $(LAYOUT:%=build/layout/%.gds) build/layout/core.gds
 
 layout: gds
+	signoff run signoff/blocks.toml
 	signoff run signoff/core.toml
 
 build/layout/npn/stamp: layout/npn.py
@@ -45,6 +48,11 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py build/layout/npn/stamp
 	mkdir -p build/layout
 	$(MAGIC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# The core reads the blocks' GDS as they are, markers included, so it needs no marker step.
+build/layout/core.gds: layout/core.tcl $(BLOCKS:%=build/layout/%.gds)
+	$(MAGIC) layout/core.tcl </dev/null >build/layout/core.log 2>&1
+	test -s $@
 
 # the real-number model, fitted to its own transistor runs at typical
 model: rtl gds

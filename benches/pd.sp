@@ -46,10 +46,10 @@ echo ipd_ua = $&ipd_ua
 echo ipd_vcc_ua = $&ivcc_ua
 echo ipd_vdd_core_ua = $&icore_ua
 echo ipd_vdd_seq_ua = $&iseq_ua
-meas tran x1_v find v(xdut.xamp.xcore.xc1.x) at=200n
-meas tran x2_v find v(xdut.xamp.xcore.xc2.x) at=200n
-meas tran x3_v find v(xdut.xamp.xcore.xc3.x) at=200n
-meas tran x4_v find v(xdut.xamp.xcore.xc4.x) at=200n
+meas tran x1_v find v(xdut.xamp.xcore.xc1_x) at=200n
+meas tran x2_v find v(xdut.xamp.xcore.xc2_x) at=200n
+meas tran x3_v find v(xdut.xamp.xcore.xc3_x) at=200n
+meas tran x4_v find v(xdut.xamp.xcore.xc4_x) at=200n
 meas tran vcas_v find v(xdut.xamp.xcore.vcas) at=200n
 meas tran vb_v find v(xdut.xamp.xcore.vb) at=200n
 meas tran vcas_loaded find v(xdut.xamp.xcore.vcas) at=380n

@@ -36,7 +36,7 @@ meas tran i_core avg i(vcore) from=1.9u to=2.1u
 meas tran i_seq avg i(vseq) from=1.9u to=2.1u
 let ioff_ua = -(i_vcc + i_core + i_seq) * 1e6
 echo ioff_ua = $&ioff_ua
-meas tran x1_v find v(xdut.xamp.xcore.xc1.x) at=2.1u
+meas tran x1_v find v(xdut.xamp.xcore.xc1_x) at=2.1u
 * how far the cascode bases are down when the bias lets go, at the end of the power-down count
 meas tran t_bias_off when v(xdut.bias_en)={0.5 * vdd_core} fall=1
 meas tran vcas_bias_off_v find v(xdut.xamp.xcore.vcas) at=t_bias_off

@@ -16,6 +16,5 @@ xto vcc oend gnd termination
 xbias vcc gnd en_lv en_hv en_hv_n start_hv vb vcasr vcas vterm bias
 xpd vcc vdd_core gnd bias_en start cascode clamp en_lv en_hv en_hv_n start_hv on vcasr vcas vhold power_down
 
-xwires it1 it2 it3 it4 ot1 ot2 ot3 ot4 iend oend vb vcas vcasr vterm vhold on en_lv en_hv en_hv_n start_hv gnd wire_loads
 
 .ends core

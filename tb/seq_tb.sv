@@ -165,6 +165,154 @@ module seq_tb;
         end
     end
 
+    // cycle counts against the sequencer's parameters
+    typedef enum int {
+        START_RISE,
+        START_FALL,
+        BIAS_RISE,
+        BIAS_FALL,
+        CASCODE_RISE,
+        CASCODE_FALL,
+        CLAMP_RISE,
+        CLAMP_FALL,
+        READY_RISE,
+        READY_FALL
+    } transition_t;
+
+    typedef struct packed {
+        logic en_sync, start, bias_en, cascode, clamp, ready;
+    } outputs_t;
+
+    localparam int TRANSITIONS = 10;
+
+    string transition_name[TRANSITIONS] = '{
+        "start rise", "start fall", "bias_en rise", "bias_en fall", "cascode rise",
+        "cascode fall", "clamp rise", "clamp fall", "ready rise", "ready fall"
+    };
+
+    // Each expected transition holds the cycle it is due at (-1 when none is due, as
+    // under reset), the cycle and name of the edge it is counted from, and whether its
+    // cycle has passed.
+    int due_cycle[TRANSITIONS];
+    int counted_from[TRANSITIONS];
+    string counted_name[TRANSITIONS];
+    bit overdue[TRANSITIONS];
+
+    int cycle = 0;
+    int sync_cycle = 0;
+    bit rewake = 1'b0;
+    outputs_t sampled, previous = 'x;
+    int timed_wakes = 0;
+    int timed_rewakes = 0;
+    int timed_power_downs = 0;
+
+    task automatic expect_transition(input int key, input int delay, input string from);
+        due_cycle[key] = cycle + delay;
+        counted_from[key] = cycle;
+        counted_name[key] = from;
+        overdue[key] = 1'b0;
+    endtask
+
+    task automatic arrived(input int key);
+        if (due_cycle[key] < 0) begin
+            if (key == START_RISE && rewake && previous.en_sync)
+                fail($sformatf("start rise at cycle %0d after en_sync rise in STOP, expected none",
+                               cycle - sync_cycle));
+            else
+                fail($sformatf("%s at cycle %0d after en_sync %s, expected none", transition_name[key],
+                               cycle - sync_cycle, previous.en_sync ? "rise" : "fall"));
+        end else if (cycle != due_cycle[key]) begin
+            fail($sformatf("%s at cycle %0d after %s, expected at cycle %0d", transition_name[key],
+                           cycle - counted_from[key], counted_name[key],
+                           due_cycle[key] - counted_from[key]));
+        end else begin
+            if (key == READY_RISE && rewake) timed_rewakes++;
+            else if (key == READY_RISE) timed_wakes++;
+            if (key == BIAS_FALL) timed_power_downs++;
+        end
+        due_cycle[key] = -1;
+    endtask
+
+    // A transition whose cycle passed and which can no longer come is reported here.
+    task automatic cancel(input int key);
+        if (due_cycle[key] >= 0 && overdue[key])
+            fail($sformatf("no %s by cycle %0d after %s, expected at cycle %0d", transition_name[key],
+                           cycle - counted_from[key], counted_name[key],
+                           due_cycle[key] - counted_from[key]));
+        due_cycle[key] = -1;
+    endtask
+
+    task automatic check_edges(input int rise, input int fall, input logic was, input logic is);
+        if (was === 1'b0 && is === 1'b1) arrived(rise);
+        if (was === 1'b1 && is === 1'b0) arrived(fall);
+    endtask
+
+    // The outputs change only on gclk rising edges, so the free-running clock's falling
+    // edge samples them settled, and counting its cycles also catches a gate that stops
+    // the sequencer's clock in the middle of a count.
+    always @(negedge clk) begin
+        cycle++;
+        sampled = {dut.u_seq.en_sync, dut.u_seq.start, dut.u_seq.bias_en, dut.u_seq.cascode,
+                   dut.u_seq.clamp, ready};
+
+        if (rst_n !== 1'b1 || $isunknown(sampled) || $isunknown(previous)) begin
+            foreach (due_cycle[key]) due_cycle[key] = -1;
+        end else begin
+
+            // transitions seen this cycle
+            check_edges(START_RISE, START_FALL, previous.start, sampled.start);
+            check_edges(BIAS_RISE, BIAS_FALL, previous.bias_en, sampled.bias_en);
+            check_edges(CASCODE_RISE, CASCODE_FALL, previous.cascode, sampled.cascode);
+            check_edges(CLAMP_RISE, CLAMP_FALL, previous.clamp, sampled.clamp);
+            check_edges(READY_RISE, READY_FALL, previous.ready, sampled.ready);
+            if (sampled.start && !previous.start) expect_transition(START_FALL, 1, "start rise");
+
+            // transitions whose cycle has passed
+            foreach (due_cycle[key])
+                if (due_cycle[key] >= 0 && due_cycle[key] <= cycle) overdue[key] = 1'b1;
+
+            // An edge at cycle n acts on en_sync as sampled at cycle n - 1, so a change of
+            // en_sync cancels only the transitions due after it.
+            if (sampled.en_sync && !previous.en_sync) begin
+                cancel(CLAMP_RISE);
+                cancel(READY_FALL);
+                cancel(CASCODE_FALL);
+                cancel(BIAS_FALL);
+                rewake = sampled.bias_en;
+                if (rewake) begin
+                    if (!sampled.cascode) expect_transition(CASCODE_RISE, 1, "en_sync rise in STOP");
+                    expect_transition(CLAMP_FALL, 1 + dut.u_seq.CASCODE_CYCLES, "en_sync rise in STOP");
+                    expect_transition(READY_RISE, 1 + dut.u_seq.CASCODE_CYCLES + dut.u_seq.READY_CYCLES,
+                                      "en_sync rise in STOP");
+                end else begin
+                    expect_transition(START_RISE, 1, "en_sync rise");
+                    expect_transition(BIAS_RISE, 1, "en_sync rise");
+                    expect_transition(CASCODE_RISE, 1 + dut.u_seq.SETTLE_CYCLES, "en_sync rise");
+                    expect_transition(CLAMP_FALL, 1 + dut.u_seq.SETTLE_CYCLES + dut.u_seq.CASCODE_CYCLES,
+                                      "en_sync rise");
+                    expect_transition(READY_RISE, 1 + dut.u_seq.SETTLE_CYCLES + dut.u_seq.CASCODE_CYCLES
+                                      + dut.u_seq.READY_CYCLES, "en_sync rise");
+                end
+                sync_cycle = cycle;
+            end
+
+            if (!sampled.en_sync && previous.en_sync) begin
+                cancel(START_RISE);
+                cancel(BIAS_RISE);
+                cancel(CASCODE_RISE);
+                cancel(CLAMP_FALL);
+                cancel(READY_RISE);
+                if (!sampled.clamp) expect_transition(CLAMP_RISE, 1, "en_sync fall");
+                if (sampled.ready) expect_transition(READY_FALL, 1, "en_sync fall");
+                if (sampled.cascode) expect_transition(CASCODE_FALL, 2, "en_sync fall");
+                expect_transition(BIAS_FALL, 1 + dut.u_seq.OFF_CYCLES, "en_sync fall");
+                sync_cycle = cycle;
+            end
+        end
+
+        previous = sampled;
+    end
+
     // states in which a falling en was seen, and wake-ups from STOP
     string state_name = "";
     string next_name;
@@ -259,6 +407,18 @@ module seq_tb;
         if (stop_rewakes == 0) fail("en never rose again in STOP");
         $display("en fell in SETTLE %0d, CASCODE %0d, RELEASE %0d, ON %0d times; rose in STOP %0d times",
                  dropped_settle, dropped_cascode, dropped_release, dropped_on, stop_rewakes);
+
+        // counts left open and counts checked
+        foreach (due_cycle[key])
+            if (due_cycle[key] >= 0)
+                fail($sformatf("%s still due at the end, expected at cycle %0d after %s",
+                               transition_name[key], due_cycle[key] - counted_from[key],
+                               counted_name[key]));
+        if (timed_wakes == 0) fail("no wake-up reached ready at its count");
+        if (timed_rewakes == 0) fail("no re-enable from STOP reached ready at its count");
+        if (timed_power_downs == 0) fail("no power-down dropped bias_en at its count");
+        $display("counts met: ready in %0d wake-ups and %0d re-enables, bias_en off in %0d power-downs",
+                 timed_wakes, timed_rewakes, timed_power_downs);
 
         $display("failures = %0d", failures);
         $finish;
