@@ -5,11 +5,11 @@ BENCHES := sparam eye wake pd startup sleep loop
 CORNERS := ss_cold,ss_hot,ff_cold,ff_hot
 PYTHON ?= python3
 PYTHON_EXE ?= python3
-BLOCKS := termination gain_cell bias power_down
+BLOCKS := termination back_termination gain_cell bias power_down
 LAYOUT := $(BLOCKS)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typ typ_schematic corners mc test rtl plots clean layout gds model model_params seq flow noise datasheet
+.PHONY: all typ corners mc test rtl plots clean layout gds model model_params seq flow noise datasheet
 
 all: typ
 
@@ -19,12 +19,9 @@ build/rtl/seq: rtl/seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-# the benches simulate the drawn blocks' extraction; typ_schematic runs the same on the schematics
+# the benches simulate the drawn core's extraction
 typ: rtl gds
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/typ
-
-typ_schematic: rtl
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --schematic --out build/typ_schematic
 
 corners: rtl gds
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 --out build/corners
@@ -41,7 +38,7 @@ layout: gds
 	signoff run signoff/core.toml
 
 build/layout/npn/stamp: layout/npn.py
-	$(PYTHON_EXE) layout/npn.py 1 4 5 8
+	$(PYTHON_EXE) layout/npn.py 1 2 4 5 8
 	touch $@
 
 build/layout/%.gds: layout/%.tcl layout/extblock.py build/layout/npn/stamp

@@ -28,8 +28,9 @@ ivcas 0 xdut.xamp.xcore.vcas pwl(0 0 200n 0 200.1n 10u)
 
 * KLU halves the run time on the extracted blocks. The sequencer's bridges are XSPICE
 * devices, for which ngspice drops trtol from 7 to 1 for the whole circuit; they keep no
-* analog state, so trtol stays at 7.
-.options klu method=gear
+* analog state, so trtol stays at 7. Under KLU the operating point at ff_cold and 100 C
+* needs the 10 Tohm shunt on every node that the sleep bench has.
+.options klu method=gear rshunt=1e13
 .control
 set num_threads=1
 set xtrtol=7

@@ -16,10 +16,12 @@ vp2 out 0 dc {vdd} portnum 2 z0 50
 
 xamp in out vcc vdd_core 0 bias_en start cascode clamp amp
 
-.options method=gear reltol=1e-4
+* The 1 Tohm shunt on every node lets the operating point through at ss_hot, where gmin
+* stepping stalled in the HBTs' self-heating.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-sp dec 40 10meg 100g
+sp dec 40 10meg 200g
 
 * figures preset to failing values, so that a measure that does not run cannot pass
 let s21_db = db(S_2_1)
@@ -35,6 +37,10 @@ let s11_max_db = 999
 let s22_max_db = 999
 let s21_lf_max = 999
 let s21_lf_min = -999
+let s21_band_max = 999
+let s21_band_min = -999
+let gd_max = 999
+let gd_min = -999
 
 * meas sp crashes this ngspice; meas ac reads the sp plot
 * measured under another name, so that the figure is printed once a run for the mismatch statistics
@@ -47,6 +53,15 @@ meas ac s11_max_db max s11_db from=1e7 to=30e9
 meas ac s22_max_db max s22_db from=1e7 to=30e9
 meas ac s21_lf_max max s21_db from=1e7 to=5e9
 meas ac s21_lf_min min s21_db from=1e7 to=5e9
+* in-band flatness and group delay
+let gd = -deriv(cph(S_2_1)) / (2 * pi)
+meas ac s21_band_max max s21_db from=1e8 to=35e9
+meas ac s21_band_min min s21_db from=1e8 to=35e9
+meas ac gd_max max gd from=1e9 to=35e9
+meas ac gd_min min gd from=1e9 to=35e9
+let s21_min_db = s21_band_min
+let s21_ripple_db = s21_band_max - s21_band_min
+let gd_spread_ps = (gd_max - gd_min) * 1e12
 let bw3db_ghz = bw3db / 1e9
 let s21_flat_db = s21_lf_max - s21_lf_min
 echo "s21_1g_db = $&s21_1g_db"
@@ -55,6 +70,9 @@ echo "mu_min = $&mu_min"
 echo "s11_max_db = $&s11_max_db"
 echo "s22_max_db = $&s22_max_db"
 echo "s21_flat_db = $&s21_flat_db"
+echo "s21_min_db = $&s21_min_db"
+echo "s21_ripple_db = $&s21_ripple_db"
+echo "gd_spread_ps = $&gd_spread_ps"
 wrdata sparam_out.txt s21_db s11_db s22_db mu
 * Touchstone copy for system simulation, in the run's folder under build/; wrs2p takes
 * the reference impedance from Rbase, which sp leaves out

@@ -113,8 +113,8 @@ xqtd tcol tcol vterm gnd npn13G2 Nx=1
 * while the mirror is still short of current. Without it br lags, and the replica's xq1r
 * reaches 1.45 V at ff_cold. In use the shunt takes up its 0.6 mA.
 xqta vlow n vterm gnd npn13G2 Nx=1
-* No decoupling capacitor on vterm: against the loop's inductive output it would resonate
-* near 5 GHz.
+* No bare capacitor on vterm: against the loop's inductive output it would resonate near
+* 5 GHz. The input termination decouples vterm through 8 ohm instead.
 
 * buffer power-down
 * The mirror is shut from en_hv, which falls well before en_hv_n has risen. A mirror still

@@ -10,11 +10,10 @@ xc4 it4 ot4 vb vcas vhold on gnd gain_cell
 
 * input termination to the base level, output back-termination to vcc
 xti iend vterm gnd termination
-xto vcc oend gnd termination
+xto vcc oend gnd back_termination
 
 * bias and power-down
 xbias vcc gnd en_lv en_hv en_hv_n start_hv vb vcasr vcas vterm bias
 xpd vcc vdd_core gnd bias_en start cascode clamp en_lv en_hv en_hv_n start_hv on vcasr vcas vhold power_down
-
 
 .ends core

@@ -3,25 +3,36 @@
 .subckt gain_cell tap_in tap_out vb vcas vhold on gnd
 
 * input divider, k = 0.8 with Q1's 58 fF input
-* b on the top plate: the bottom plate's capacitance to the substrate then loads the line,
-* where the tap pad absorbs it, instead of the divider's lower leg
-xcs b tap_in cap_cmim w=12.4u l=12.4u
+* b on the top plate: the bottom plate's capacitance to the substrate then counts in the
+* input line's section instead of the divider's lower leg
+* The plate is 13.2 um tall, not square, so that it clears Q1's first device.
+xcs b tap_in cap_cmim w=12.4u l=13.2u
 * Rs Cs matches (Rb || Rin) Cin, so the divider holds its ratio down to DC
 xrs tap_in b gnd rppd w=3u l=2.48u b=0
 
 * base bias, 1.51 kohm
 xrb b vb gnd rppd w=1u l=5.58u b=0
-* Rc (2.9 kohm) and Cc lower the base resistance above about 40 MHz. Q1's
-* self-heating takes up to 0.5 dB off the gain below its 5 ns thermal time
-* constant, and the higher Rb below it restores the divider ratio. Sized for
-* S21 flat within 0.3 dB from 10 MHz to 5 GHz at all five corners.
-xrc b bc gnd rppd w=1u l=11u b=0
+* Rc (3.7 kohm) and Cc lower the base resistance above about 40 MHz. Q1's
+* self-heating takes gain off below its 5 ns thermal time constant, and the higher
+* Rb below it restores the divider ratio. Sized for S21 flat within 0.3 dB from
+* 10 MHz to 5 GHz at the five corners and the crossings.
+xrc b bc gnd rppd w=1u l=14u b=0
 xcc bc vb cap_cmim w=27u l=27u
 
-* gain transistor, Nx = 8 halves the thermal resistance
-xq1 x b e gnd npn13G2 Nx=8
+* gain transistor, four of Nx = 2, each on its own degeneration
+* Spread over four devices, Q1 heats 13 % less than as one of Nx = 8, and its droop
+* below the thermal time constant shrinks with it. The boost that corrects the droop
+* cannot follow its change from 0 to 100 C, so what is left over shrinks too. Each
+* device has its own quarter of Re, which also ballasts them against each other.
+xq1a x b e1 gnd npn13G2 Nx=2
+xq1b x b e2 gnd npn13G2 Nx=2
+xq1c x b e3 gnd npn13G2 Nx=2
+xq1d x b e4 gnd npn13G2 Nx=2
 * degeneration, 6.3 ohm with the switch
-xre e es gnd rppd w=60u l=0.5u b=0
+xre1 e1 es gnd rppd w=15u l=0.5u b=0
+xre2 e2 es gnd rppd w=15u l=0.5u b=0
+xre3 e3 es gnd rppd w=15u l=0.5u b=0
+xre4 e4 es gnd rppd w=15u l=0.5u b=0
 * The emitter switch turns the cell on and off with its base left biased, so the bias
 * loop keeps regulating while the cells are off and vterm keeps the input line charged.
 * 3.0 ohm at typical, 2.6 to 4.3 ohm over the corners; the replica carries a copy.

@@ -21,10 +21,7 @@ r34 n34 t4 1.483
 l45 t4 n45 88.5p
 r45 n45 t5 0.742
 
-* tap pads, 15 fF beside the cell input and its drawn tap
-xc1 t1 gnd cap_cmim w=2.9u l=2.9u
-xc2 t2 gnd cap_cmim w=2.9u l=2.9u
-xc3 t3 gnd cap_cmim w=2.9u l=2.9u
-xc4 t4 gnd cap_cmim w=2.9u l=2.9u
+* No tap pads: the drawn cell and its tap bring about 70 fF a section, the line's
+* share, by themselves.
 
 .ends line_in

@@ -21,10 +21,16 @@ r34 n34 t4 1.483
 l45 t4 n45 88.5p
 r45 n45 t5 0.742
 
-* tap pads, 48 fF beside the Q2 collector and its drawn tap
-xc1 t1 gnd cap_cmim w=5.4u l=5.4u
-xc2 t2 gnd cap_cmim w=5.4u l=5.4u
-xc3 t3 gnd cap_cmim w=5.4u l=5.4u
-xc4 t4 gnd cap_cmim w=5.4u l=5.4u
+* tap pads, 33 fF beside the Q2 collector and its drawn tap
+* The 13 ohm under each pad takes the peaking off near the Bragg frequency, which with
+* fast devices and low capacitors lifted the gain by 1 dB at 35 GHz.
+xc1 t1 p1 cap_cmim w=4.6u l=4.6u
+xc2 t2 p2 cap_cmim w=4.6u l=4.6u
+xc3 t3 p3 cap_cmim w=4.6u l=4.6u
+xc4 t4 p4 cap_cmim w=4.6u l=4.6u
+xr1 p1 gnd gnd rppd w=15u l=0.5u b=0
+xr2 p2 gnd gnd rppd w=15u l=0.5u b=0
+xr3 p3 gnd gnd rppd w=15u l=0.5u b=0
+xr4 p4 gnd gnd rppd w=15u l=0.5u b=0
 
 .ends line_out

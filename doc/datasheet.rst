@@ -11,11 +11,11 @@ of power-down between link bursts.
 
 Every figure below names the run that made it. The results come from a clean-clone run
 of ``.ci/run``, which runs ``signoff run`` on each configuration, and the noise from
-``make noise``. "Extracted core" means that the four leaf
-blocks (gain cell, bias, power-down network, termination) were simulated from their drawn
-layout's extraction (capacitance only), with the lines' inductors, the wiring between the
-blocks and the kit's standard cells as schematic. "Model" figures come from the
-real-number SystemVerilog model, fitted at each corner to its own transistor runs.
+``make noise``. "Extracted core" means that the whole drawn core (four gain cells, both
+terminations, bias and power-down network, and the wiring between them) was simulated from
+its layout's extraction (capacitance only), with the lines and the kit's standard cells as
+schematic. "Model" figures come from the real-number SystemVerilog model, fitted at each
+corner to its own transistor runs.
 
 Ports
 -----
@@ -107,8 +107,9 @@ Curves
 
 .. figure:: core_layout.png
 
-   The four drawn blocks placed as the floor plan assumes (``layout/render.py``). The
-   wiring between them is not drawn.
+   The whole drawn core (``layout/core.tcl``, drawn by ``layout/render.py``): the gain
+   cells along the top edge, the input termination and its decoupling below the row's
+   end, bias and power-down beside it.
 
 Noise
 -----
@@ -162,26 +163,27 @@ settling is taken from a start out of full power-down, so the model is pessimist
 Not run or not met
 ------------------
 
-- S21 flatness at the crossing of slow devices with low resistors and capacitors at
-  100 C is 0.321 dB on the extraction, over the 0.3 dB that the project holds it to. Three
-  attempts on the base network each moved the excess to the cold end of the range
-  (design failures, "S21 flatness at the crossings"). It stands in ``signoff/pending``.
-- At ss_hot, S21 on the extraction dips by about 2.4 dB near 20 GHz (S21 at 1 GHz
-  11.78 dB, 9.4 dB at the dip). The cause has not been found. The bandwidth row reads
-  74 GHz because the dip stays above the -3 dB level, by about 0.6 dB.
-- Only the four leaf blocks are drawn. The wiring between them is an estimate
-  (``cells/wire_loads.sp``), the lines' inductors are lumped models, extraction is of
-  capacitance only, and the kit's standard cells (the sequencer's clock gate and
-  inverters) are simulated from their SPICE netlists. No DRC or LVS of the whole macro
-  was run.
+- S21 ripple from 0.1 to 35 GHz is 1.05 dB at ff_hot and 1.04 dB at ss_cold on the
+  extraction, over the 1 dB that the project holds it to (0.99 dB at ff_cold, 0.97 dB at
+  ss_hot, 0.20 dB at tt). The locked corners move the terminations and the lines'
+  capacitance apart; three attempts left the slow and fast extremes adding to about
+  2.05 dB (design failures, "S21 ripple at the locked corners"). It stands in
+  ``signoff/pending``.
+- The core is drawn whole, but the lines' inductors and output pads are lumped models
+  outside it, extraction is of capacitance only, and the kit's standard cells (the
+  sequencer's clock gate and inverters) are simulated from their SPICE netlists. No DRC or
+  LVS of the whole macro with its lines was run.
+- The terminations' small spread over the corners rests on the contact heads' resistance,
+  which the kit's corners hold fixed and the process specification gives as a target with
+  no limits.
+- The sign-off extraction merges parallel HBT instances, so the bias block's PTAT pair and
+  the replica's two Q1 draw one mismatch sample each in the extracted mismatch runs, where
+  the schematic gives them two.
 - Mismatch is run at tt (20 samples) and, for S21, at one crossing. The crossings are run
   at three points of the specification's ranges, not at all of them.
 - The noise figure comes from ``.noise`` with the amplifier enabled and the sequencer idle;
   ngspice has no periodic noise analysis, so any noise that the clock adds is not in it.
   The noisy eye opening is an estimate from the rms noise.
-- The sequencer's bench checks ``ready`` against the model's 1 dB point, which the model
-  reaches within 1.3 ns of the release. A ``ready`` one cycle earlier than designed would
-  still pass it; the counts themselves are not checked.
 - ``rst_n`` is assumed to be released by a synchroniser on ``clk`` outside the macro; the
   sequencer has none of its own, and the flow's constraints time it that way.
 - The flow's own ``make drc`` and ``make lvs`` were not run; the routed sequencer is judged

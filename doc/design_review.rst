@@ -1,13 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and the design
-as built was reviewed again on the schematic (cases B1 to B6). The table keeps each failing
-case, how severe it is, the fix, and the run that covers it. "Run" names a bench of
-``signoff/pulda.toml`` (or of ``signoff/crossed.toml`` for the crossings). Figures marked
-"extracted" come from the sign-off run on the drawn blocks' extraction at the five corners;
-figures marked "schematic" from ``signoff sim ... --schematic`` runs of the same benches;
-"not yet run" says what is still missing.
+The plan was reviewed before design work by reading and hand calculation, the design as
+built was reviewed again on the schematic (cases B1 to B6), and the macro was reviewed a
+third time on its extracted core (cases C1 to C3). The table keeps each failing case, how
+severe it is, the fix, and the run that covers it. "Run" names a bench of
+``signoff/pulda.toml`` (or of ``signoff/crossed.toml`` for the crossings, ``signoff/core.toml``
+for the drawn core). Figures marked "extracted" in rows R1 to B6 come from the sign-off run
+on the drawn blocks' extraction at the five corners, before the core was drawn whole;
+figures in rows C1 to C3 come from runs on the whole core's extraction; figures marked
+"schematic" from ``signoff sim ... --schematic`` runs of the same benches; "not yet run"
+says what is still missing.
 
 .. list-table::
    :header-rows: 1
@@ -73,8 +76,8 @@ figures marked "schematic" from ``signoff sim ... --schematic`` runs of the same
        rising en and closes only after bias_en has dropped.
      - wake bench (en rises and falls, ready and the tone checked) and sleep bench
        (``sleep_current`` row: 3.9 uA at tt and 5.3 uA at most over the corners (extracted) from every rail 2 us after en falls at 100 C, so
-       the clock gate has closed). The sequencer's own bench at several en phases is not
-       yet built.
+       the clock gate has closed). The sequencer's own bench (``seq``) raises en at six
+       phases of the clock and checks every count (see S2). Run.
    * - R7
      - Muting through vcas overstresses Q2; clamping vb eats the release budget.
      - medium
@@ -94,7 +97,10 @@ figures marked "schematic" from ``signoff sim ... --schematic`` runs of the same
      - medium
      - Ready comes two cycles after the cells turn on, which is after the 1 dB point.
      - ``ready_after_gain`` row (wake bench): 6.79 ns or more at all corners (extracted).
-       Run.
+       The sequencer's bench (``seq``) counts every edge of start, bias_en, cascode, clamp
+       and ready from the synchronised en against the RTL's parameters, on every burst and
+       on each re-enable from STOP, and catches the planted fault ``ready_one_early``
+       (226 failures), which the 1 dB check alone passed. Run.
    * - S3
      - The power-down figure leaves out the sequencer, which alone exceeds the limit.
      - high
@@ -191,6 +197,40 @@ figures marked "schematic" from ``signoff sim ... --schematic`` runs of the same
        that the falling bases take from the cascode nodes when the bias lets go.
      - sleep bench at that crossing: 1.416 V (schematic), 1.40 V (extracted), row
        ``vce_sleep`` of 1.45 V in ``signoff/crossed.toml``. Run.
+   * - C1
+     - S21 dipped by up to 2.5 dB inside the band with high resistors (9.38 dB at 20 GHz
+       against 11.78 dB at 1 GHz at ss_hot), and no row saw it.
+     - high
+     - The cells' transadmittance is flat; the lines were mismatched. The input termination
+       is short and narrow and the back-termination four short segments (6 % spread, no
+       26 fF of their own), vterm is decoupled at the termination through 8 ohm, the input
+       tap pads are gone and the output pads have 13 ohm under them (design failures,
+       in-band dip). The sweep runs to 200 GHz, so the -3 dB point is always found; mu is
+       still taken from 0.1 to 100 GHz.
+     - sparam rows ``s21_in_band`` (9 dB), ``s21_ripple`` (1 dB) and ``group_delay_spread``
+       (5 ps) at the five corners and over 20 mismatch samples, and the same three at the
+       crossings. On the whole core's extraction: S21 at least 10.6 dB, group-delay spread
+       2.9 ps at most, ripple 0.20 dB at tt, 0.97 to 1.05 dB at the four extremes and
+       0.29 to 0.46 dB at the crossings. Run; the ripple row stands in
+       ``signoff/pending`` at 1.05 dB (ff_hot) and 1.04 dB (ss_cold) after three attempts.
+   * - C2
+     - The flatness row at the slow, low-passives crossing stood at 0.321 dB after three
+       attempts on the base network.
+     - medium
+     - At the droop itself: Q1 is four devices of Nx = 2, each on its own quarter of Re,
+       which heat 13 % less than one of Nx = 8; Rc 3.7 kohm and Cs 12.4 by 13.2 um to suit.
+     - ``signoff/crossed.toml`` flatness row: 0.26 dB at that crossing, 0.29 dB at most
+       over the three crossings and the five corners (extracted). Run; met.
+   * - C3
+     - The wiring between the drawn blocks was an estimate that no check covered.
+     - medium
+     - The core is drawn whole by ``layout/core.tcl``: the leaf blocks placed as the floor
+       plan has them and the rails drawn between them.
+     - ``signoff/core.toml``: DRC and LVS of the whole core and a row on the core alone
+       (the four cells' current, 18.1 mA at tt); every bench of ``signoff/pulda.toml`` and
+       ``signoff/crossed.toml`` simulates its extraction, which replaces the estimated
+       wire loads. The leaf blocks keep their rows in ``signoff/blocks.toml``. The layout
+       fault ``emitter_strap`` is caught by the core's LVS. Run.
 
 Crossings
 ---------
@@ -300,8 +340,9 @@ What failed, and what was done:
   high passives (0.29 dB slow and cold at high supply). The thermal droop below 30 MHz and
   the divider's high-frequency ratio follow the HBT corner, while the compensating base
   network follows the resistors. Three attempts on the base network each moved the excess
-  to the cold end (design failures). It is a row of ``signoff/crossed.toml`` and stands in
-  ``signoff/pending`` with its figure.
+  to the cold end; a fourth, at the droop itself (Q1 spread over four devices), brought it
+  to 0.26 dB at that crossing and 0.29 dB at most over the crossings and corners on the
+  whole core's extraction (C2, design failures). It is a row of ``signoff/crossed.toml``.
 - Collector-emitter margin at power-down entry (B6): mended, row ``vce_sleep`` (1.45 V)
   at that crossing in ``signoff/crossed.toml``.
 - The replica's Q1 at wake-up, met at the slow, cold, high-supply crossing after the PTAT

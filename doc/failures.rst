@@ -60,6 +60,76 @@ Tap capacitance of the drawn cells
    from 3.9 to 2.9 um and the output pads from 6.2 to 5.4 um, the latter also for mu above
    90 GHz (1.04 at tt, sparam on the extraction).
 
+In-band dip with high resistors
+   With the whole core drawn, S21 at ss_hot fell from 11.77 dB at 1 GHz to 9.33 dB at
+   20 GHz and came back to 10.2 dB at 35 GHz: 2.54 dB of ripple from 0.1 to 35 GHz and
+   7.9 ps of group-delay spread (1.14 dB and 3.5 ps at tt, sparam on the extraction). We
+   split S21 on copies of that run into the taps' voltages along the input line, each
+   cell's current into an AC short over its tap voltage, and the output line's
+   transimpedance from each tap. The cells are not the cause: their transadmittance is flat
+   within 0.05 dB from 1 to 35 GHz at ss_hot, tt and ff_cold (38, 46 and 54 mS, about 2 ps
+   of delay). The taps' voltages rippled by 3 dB, so the lines were mismatched, for three
+   reasons.
+
+   - The input termination returns to vterm, whose buffer turns inductive above 1 GHz and
+     rings with the rail's own capacitance. Seen from iend, the termination read 55.7 ohm
+     at 0.1 GHz and 73.6 ohm at 15 GHz; with an ideal 1 nF on vterm, 55.4 ohm throughout.
+   - The 40 um wide terminations carry 26 fF of their own.
+   - The terminations follow the rppd corner (55.4 ohm at ss_hot, 45 ohm at ff_cold), and
+     the lines' capacitance follows the HBTs and the MIMs (a cell's input reads 57, 62 and
+     68 fF at ff_cold, tt and ss_hot). At low frequency the gain goes with the terminations
+     and at high frequency with the lines, and at the locked corners the two move apart.
+     With ideal 50 ohm terminations and an ideal vterm the ripple at ss_hot came to
+     0.65 dB; with ideal 55.4 ohm ones, 1.58 dB.
+
+   The input termination is now 4 um wide and 0.5 um long. It carries no DC, so it can be
+   small (4 fF instead of 26 fF), and at that length the contact heads, which the kit's
+   corners hold fixed, make a third of its value, so it spreads by 6 % instead of 10 %.
+   The back-termination is four such short segments, 16.5 um wide for its 14 mA. vterm is
+   decoupled at the termination by 10 pF through 8 ohm, which damps the ring instead of
+   moving it down. The input tap pads are gone (the cell alone brings the section's
+   capacitance), and the output pads are 4.6 um with 13 ohm under each (see the ripple
+   note below). Ripple at ss_hot went from 2.54 to 0.97 dB, at tt from 1.14 to 0.20 dB,
+   and the group-delay spread to 2.9 ps at most (sparam on the extraction, five corners).
+   Note that the terminations' spread now leans on the contact heads' resistance, which
+   the process specification gives as a target with no limits.
+
+S21 ripple at the locked corners, three attempts
+   The project's row holds S21 within 1 dB from 0.1 to 35 GHz. On the extraction it reads
+   0.20 dB at tt, 0.97 dB at ss_hot, 0.99 dB at ff_cold, 1.04 dB at ss_cold and 1.05 dB
+   at ff_hot (sparam), with S21 falling towards 35 GHz at the slow corners and rising at
+   the fast ones.
+
+   1. The cause above (terminations, vterm, pads): 2.54 to 0.95 dB at ss_hot, but with the
+      output pads at 5.0 um ff_cold rose from 0.90 to 1.31 dB.
+   2. 13 ohm of rppd under each output pad, which takes the peaking off near the Bragg
+      frequency: 0.98 dB at ss_hot and 1.06 dB at ff_cold, and the least mu over the
+      corners went from 1.04 to 2.5.
+   3. The balance of pad size (4.3 to 4.9 um), pad resistor (13 to 24 ohm) and Cs over
+      the eight corners and crossings: the worst corner never came below 1.04 dB, and the
+      slow and the fast extremes add to about 2.05 dB whatever the balance. A probe with
+      ideal capacitors across the emitter resistors (peaking that would follow the
+      capacitor corner if drawn in MIM) took ss_cold to 0.91 dB and ff_hot to 1.25 dB.
+
+   By hand: the gain goes as Rt / (Rt + 50 ohm) on each line at low frequency and as the
+   lines' image impedance, the square root of L / C, above about 10 GHz. The locked corners
+   move resistors and capacitors together, so at ss the terminations stand 5 to 7 % high
+   while the lines stand about 4.5 % low, and at ff the reverse. That is about 11 % between
+   them, or 0.9 dB between the low and the high end of the band, before any ripple of its
+   own. The terminations are at the least spread that rppd allows, and the lines'
+   capacitance is the HBTs' and the MIMs', both 9 to 10 %. The row stands in
+   ``signoff/pending`` with its best figures, 1.05 dB at ff_hot and 1.04 dB at ss_cold.
+
+Parallel HBTs merged by the extraction
+   The first split of Q1, four devices of Nx = 2 on one emitter resistor, came back from
+   the sign-off extraction as one device of Nx = 8: it merges HBT instances whose three
+   terminals are the same net, so each such group draws one self-heating network and one
+   mismatch sample. Each device now has its own quarter of Re (which also ballasts them),
+   and the extraction keeps the four apart. The bias block's pairs are still merged (the
+   PTAT core's two unit devices and the replica's two Q1 come back as Nx = 2 each), so the
+   extracted mismatch runs give those one sample where the schematic gives two; its four
+   Nx = 8 devices stay apart.
+
 Bias
 ----
 
@@ -252,7 +322,8 @@ vterm buffer offset over temperature
 
 Decoupling against an inductive buffer
    A 5 pF capacitor on the new vterm resonated with the buffer's inductive output near
-   5 GHz and raised its impedance there. vterm has no capacitor now.
+   5 GHz and raised its impedance there. vterm had no capacitor after that; it now has a
+   damped one at the input termination (see the in-band dip).
 
 Helper at power-down entry
    With the new buffer, the helper reached 1.57 V at power-down entry: the buffer's mirror
@@ -316,6 +387,15 @@ Operating point under KLU
    where every corner converged, and the sleep bench's shunt is 10 Tohm. The S-parameter,
    loop and model runs keep the default solver.
 
+Operating point of the sparam run at ss_hot
+   With the new terminations and pads, the sparam run's operating point at ss_hot failed:
+   gmin and source stepping stalled in an HBT's self-heating, which returned a NaN. Taking
+   the pads' resistors out let it through, but an ideal resistor in their place failed
+   again, so the cause was the iteration's path and not a part. The bench now has the
+   1 Tohm shunt on every node that the eye and wake benches have. The pd run at ff_cold
+   and 100 C failed the same way under KLU on the whole core's extraction, and has the
+   sleep bench's 10 Tohm shunt now (5.64 uA there, against 10 uA).
+
 Planted faults that were tried and left out
    The gain cell's degeneration at twice its length (1 um) takes S21 at 1 GHz to 10.6 dB
    at ss_hot, still over 9 dB, so no row fails and the slip is not a fault of the
@@ -324,7 +404,7 @@ Planted faults that were tried and left out
    use return the input termination to vb (caught by S21 flatness, and moving the model's
    gain) and join the output taps in reverse order (caught by the bandwidth).
 
-S21 flatness at the crossings, three attempts
+S21 flatness at the crossings, four attempts
    With slow devices and low resistors and capacitors at 100 C, S21 at 10 MHz stands
    0.23 dB above its level at 100 MHz, and the flatness reads 0.321 dB on the extraction
    (crossed configuration). At ff_cold the same step goes the other way, 0.22 dB low, so
@@ -342,8 +422,16 @@ S21 flatness at the crossings, three attempts
 
    Each moves the excess from one temperature end to the other. By hand, the boost (about
    0.4 dB) would have to fall from some 0.6 dB at 0 C to 0.15 dB at 100 C to follow the
-   droop, where all of Rb in rhigh would move it by about a quarter. The row stays open
-   with its extracted 0.321 dB; a Q1 with more emitters, which lowers the droop itself,
-   would mean a new cell layout. On the schematic
+   droop, where all of Rb in rhigh would move it by about a quarter.
+
+   4. With the core drawn whole the row got worse (0.35 dB at this crossing and 0.33 dB at
+      the slow, cold, high-supply one), so we went at the droop itself. Q1 is four devices
+      of Nx = 2, each with its own quarter of Re, which in the kit's model heat 13 % less
+      than one of Nx = 8; Rc went from 2.9 to 3.7 kohm for the smaller droop, and Cs from
+      12.4 um square to 12.4 by 13.2 um for the divider's balance with the wider base
+      wiring. On copies of the run that split alone took the worst of the six corners and
+      crossings from 0.34 to 0.29 dB where no Rc had brought the single device below
+      0.34 dB. On the extraction the row reads 0.26 dB at this crossing and 0.29 dB at most
+      over the five corners and three crossings (sparam), and it is met. On the schematic
    the bandwidth at ff_cold now lies beyond the sweep's 100 GHz, so the sparam bench finds
    no -3 dB point there and fails that run, as it must; the sign-off runs the extraction.

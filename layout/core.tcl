@@ -5,7 +5,7 @@ cd $out
 
 # The blocks go in as their own GDS, resistor markers and HBT PCells included.
 gds readonly true
-foreach block {gain_cell termination bias power_down} {
+foreach block {gain_cell termination back_termination bias power_down} {
     gds read $block.gds
 }
 load core
@@ -21,9 +21,9 @@ set row_y 179.23
 set top [expr {$row_y + $cell_h}]
 set row_end [expr {$row_x + 3 * $pitch + $cell_w}]
 set back_x 0.2
-set back_y [expr {$top - 9.58}]
+set back_y [expr {$top - 10.435}]
 set end_x [expr {$row_end + 6.0}]
-set end_y [expr {$row_y + 13.5}]
+set end_y [expr {$row_y + 0.5}]
 set bias_x [expr {$end_x + 43.3}]
 set bias_y [expr {$row_y + 0.5}]
 set down_x [expr {$bias_x + 34.4}]
@@ -96,7 +96,9 @@ proc pin {name number layer x1 y1 x2 y2} {
 for {set k 0} {$k < 4} {incr k} {
     getcell gain_cell child 0 0 parent [expr {$row_x + $k * $pitch}] $row_y
 }
-getcell termination child 0 0 parent $back_x $back_y
+getcell back_termination child 0 0 parent $back_x $back_y
+# The input termination's capacitors hang 82 um below its resistors, past the band under the
+# row where the input line's inductors go, and end left of the bias block.
 getcell termination child 0 0 parent $end_x $end_y
 # The bias block goes in upside down, so that its port edge faces the power-down block.
 getcell bias v child 0 0 parent $bias_x $bias_y
@@ -105,7 +107,7 @@ getcell power_down child 0 0 parent $down_x $down_y
 # cell rails
 # The rails run on through the gaps, gnd under the input termination for its tie, and the
 # bias rails on to their columns.
-set reach [dict create vb [lindex [column vb] 1] on [lindex [column on] 1] gnd [expr {$end_x + 5.0}] \
+set reach [dict create vb [lindex [column vb] 1] on [lindex [column on] 1] gnd [expr {$end_x + 11.0}] \
     vhold [lindex [column vhold] 1] vcas [lindex [column vcas] 1]]
 dict for {net rail} $rails {
     lassign $rail y1 y2
@@ -129,28 +131,34 @@ for {set k 0} {$k <= 4} {incr k} {
 }
 
 # output back-termination: oend up to the top edge, vcc down to its strap, ring to gnd
-rect metal2 [expr {$back_x + 0.63}] [expr {$back_y + 8.465}] [expr {$back_x + 40.49}] $top
-set x [expr {$back_x + 8.0}]
-rect metal2 $x [expr {$row_y + 28.4}] [expr {$x + 12.0}] [expr {$back_y + 0.935}]
-stack 2 7 $x [expr {$row_y + 28.4}] [expr {$x + 12.0}] [expr {$row_y + 33.0}]
-rect metal7 $x [expr {$row_y + 8.0}] [expr {$x + 12.0}] [expr {$row_y + 33.0}]
-set x [expr {$back_x + 37.0}]
-rect metal1 $x [expr {$row_y + 31.6}] [expr {$x + 3.0}] [expr {$back_y + 0.08}]
+# The vcc strap keeps the heads' width down to TopMetal2, for up to 14 mA.
+set x1 [expr {$back_x + 0.63}]
+set x2 [expr {$back_x + 16.99}]
+rect metal2 $x1 [expr {$row_y + 28.4}] $x2 $back_y
+stack 2 7 $x1 [expr {$row_y + 28.4}] $x2 [expr {$row_y + 33.0}]
+rect metal7 $x1 [expr {$row_y + 8.0}] $x2 [expr {$row_y + 33.0}]
+set x [expr {$back_x + 18.5}]
+rect metal1 [expr {$back_x + 17.54}] [expr {$back_y + 1.0}] [expr {$x + 3.0}] [expr {$back_y + 6.0}]
+rect metal1 $x [expr {$row_y + 31.6}] [expr {$x + 3.0}] [expr {$back_y + 6.0}]
 stack 1 3 $x [expr {$row_y + 31.6}] [expr {$x + 3.0}] [expr {$row_y + 32.6}]
 rect metal3 $x [expr {$row_y + 31.6}] [expr {$row_x - 0.9}] [expr {$row_y + 32.6}]
 rect metal3 [expr {$row_x - 4.1}] [expr {$row_y + 24.0}] [expr {$row_x - 0.9}] [expr {$row_y + 32.6}]
 
-# input termination: iend down to the row's bottom edge, ring to gnd, vterm out to its column
-# The iend drop is kept narrow and clear of the gnd rail, since all it adds loads the input line.
-set x [expr {$end_x + 19.0}]
+# input termination: iend down to the row's bottom edge, ring up to the gnd rail, vterm out
+# to its column below the vb rail
+# The iend drop is kept short and narrow, since all it adds loads the input line.
+set x [expr {$end_x + 1.56}]
 cut 2 $x [expr {$end_y + 0.565}] [expr {$x + 2.0}] [expr {$end_y + 0.935}]
 rect metal3 $x $row_y [expr {$x + 2.0}] [expr {$end_y + 0.935}]
-set x [expr {$end_x + 1.0}]
-rect metal1 $x [expr {$row_y + 9.3}] [expr {$x + 3.0}] [expr {$end_y + 0.08}]
+set x [expr {$end_x + 8.0}]
+rect metal1 $x [expr {$end_y + 2.4}] [expr {$x + 3.0}] [expr {$row_y + 12.8}]
 cut 1 $x [expr {$row_y + 9.3}] [expr {$x + 3.0}] [expr {$row_y + 12.8}]
+set y1 [expr {$row_y + 5.2}]
+set y2 [expr {$row_y + 6.4}]
+rect metal2 [expr {$end_x + 26.0}] [expr {$end_y + 1.545}] [expr {$end_x + 30.61}] $y2
 lassign [column vterm] x1 x2
-rect metal2 [expr {$end_x + 40.0}] [expr {$end_y + 8.465}] $x2 [expr {$end_y + 8.835}]
-stack 2 4 $x1 [expr {$end_y + 8.25}] $x2 [expr {$end_y + 9.05}]
+rect metal2 [expr {$end_x + 26.0}] $y1 $x2 $y2
+stack 2 4 $x1 $y1 $x2 $y2
 
 # bias ports onto the columns
 # Only the port trunks reach the top 4.8 um of the bias block, so the vias sit there.
@@ -197,7 +205,7 @@ riser start_hv $bottom [expr {$down_y + 19.95}]
 riser vb $bottom [expr {$row_y + 7.8}]
 riser vcasr $bottom [expr {$row_y + 3.8}]
 riser vcas $bottom [expr {$row_y + 36.74}]
-riser vterm $bottom [expr {$end_y + 9.05}]
+riser vterm $bottom [expr {$row_y + 6.4}]
 riser on [expr {$row_y + 8.1}] [expr {$down_y + 12.2}]
 riser vhold [expr {$row_y + 5.2}] [expr {$row_y + 34.24}]
 foreach net {start clamp bias_en} {
@@ -207,8 +215,8 @@ riser vdd_core [expr {$down_y + 10.3}] $top
 
 # supply straps on TopMetal2
 # vcc runs below gnd over the row, because the bias block's vcc trunk is left of its gnd.
-# It carries only the back-termination's 10 mA, so 5 um will do, and it crosses the cells'
-# tap_in straps, so wider would load the input line.
+# It carries only the back-termination's current, 14 mA at most, so 5 um will do, and it
+# crosses the cells' tap_in straps, so wider would load the input line.
 lassign [column vcc] x1 x2
 rect metal7 0 [expr {$row_y + 8.0}] $x2 [expr {$row_y + 13.0}]
 stack 4 7 $x1 [expr {$row_y + 8.0}] $x2 [expr {$row_y + 12.0}]
@@ -223,13 +231,13 @@ for {set k 0} {$k < 4} {incr k} {
     set x [expr {$row_x + $k * $pitch}]
     pin it[expr {$k + 1}] [incr number] metal6 [expr {$x + 3.0}] $row_y [expr {$x + 9.0}] [expr {$row_y + 1.0}]
 }
-set x [expr {$end_x + 19.0}]
+set x [expr {$end_x + 1.56}]
 pin iend [incr number] metal3 $x $row_y [expr {$x + 2.0}] [expr {$row_y + 1.0}]
 for {set k 0} {$k < 4} {incr k} {
     set x [expr {$row_x + $k * $pitch}]
     pin ot[expr {$k + 1}] [incr number] metal3 [expr {$x + 30.3}] [expr {$top - 1.0}] [expr {$x + 36.7}] $top
 }
-pin oend [incr number] metal2 [expr {$back_x + 10.0}] [expr {$top - 0.5}] [expr {$back_x + 30.0}] $top
+pin oend [incr number] metal2 [expr {$back_x + 1.0}] [expr {$top - 0.5}] [expr {$back_x + 16.6}] $top
 pin vcc [incr number] metal7 0 [expr {$row_y + 8.0}] 2.0 [expr {$row_y + 13.0}]
 lassign [column vdd_core] x1 x2
 pin vdd_core [incr number] metal4 $x1 [expr {$top - 1.0}] $x2 $top

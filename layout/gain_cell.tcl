@@ -5,18 +5,20 @@ cd $out
 
 # Read the kit's HBT cells unchanged, because Magic's own npn generator fails the deck.
 gds readonly true
-gds read $out/npn/npn13G2_nx8.gds
+gds read $out/npn/npn13G2_nx2.gds
 gds read $out/npn/npn13G2_nx4.gds
 load gain_cell
 
 # sizes (um), as in cells/gain_cell.sp
 set cs_w 12.4
+set cs_l 13.2
 set cc_w 27
 set cas_w 25
 set rs_size {3 2.48}
 set rb_size {1 5.58}
-set rc_size {1 11}
-set re_size {60 0.5}
+set rc_size {1 14}
+set re_size {15 0.5}
+set re_count 4
 set hold_size {0.5 16.9}
 set mon_finger 10
 set moff_w 4
@@ -29,24 +31,37 @@ set on_rail {8.1 9.0}
 set gnd_rail {9.3 12.8}
 set switch_y 12.9
 set moff_x 40.75
-set degen_x 8.6
+# xre is the generator's row of four, one resistor under each of Q1's devices. Their
+# pitch is 0.18 um more than Q1's, and each emitter column still lands well inside its
+# own head. The row's ring ends 0.1 um inside the right edge, and xrb stands below its
+# left end.
+set degen_x 7.16
 set degen_y 25.2
+set re_pitch [expr {[lindex $re_size 0] + 0.48}]
+# Q1's four devices are spread along xre from just right of xcs to the cell's edge, so
+# that each heats as if alone.
+set q1_first 18.0
+set q1_pitch 15.3
 set q1_y [expr {$degen_y + 6.39}]
 set q2_y [expr {$q1_y + 7.11}]
 set vhold_rail [list [expr {$q1_y + 1.75}] [expr {$q1_y + 2.65}]]
 set vcas_rail [list [expr {$q1_y + 2.95}] [expr {$q1_y + 5.15}]]
 set top [expr {$q2_y + 6.14}]
-set cs_at [list 0.5 [expr {$q1_y - 1.49 - $cs_w}]]
+set cs_at [list 0.5 [expr {$q1_y - 1.49 - $cs_l}]]
 set cc_at {14.8 0.0}
 set cas_at [list 43.6 [expr {$top - $cas_w - 1.2}]]
 set b_lo [expr {$q1_y - 1.25}]
 set b_hi [expr {$q1_y - 0.65}]
 set rs_at [list 0.7 [expr {$b_lo - 0.2 - [lindex $rs_size 1] - 1.045}]]
-set rb_at [list 5.6 [expr {$b_lo - 0.2 - [lindex $rb_size 1] - 1.045}]]
+set rb_at [list 5.6 [expr {$degen_y - [lindex $rb_size 1] - 2.76}]]
 set hold_at [list 7.6 [expr {$q2_y - 1.66}]]
 set rc_at [list 1.0 [expr {$q2_y + 0.8}]]
 
-set q1_x [expr {$axis - 6.475}]
+set q1_xs {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend q1_xs [expr {$q1_first + $k * $q1_pitch}]
+}
+set q1_last [lindex $q1_xs end]
 set q2_x [expr {$axis - 2.775}]
 set mon_x [expr {$axis - 5.61}]
 
@@ -89,14 +104,20 @@ proc stack_m1_to_m5 {x1 y1 x2 y2} {
 
 # devices
 anchor [list $degen_x $degen_y]
-magic::gencell sg13g2::rppd xre w [lindex $re_size 0] l [lindex $re_size 1] m 1 nx 1 bar 0 guard 1
+magic::gencell sg13g2::rppd xre w [lindex $re_size 0] l [lindex $re_size 1] m 1 nx $re_count bar 0 guard 1
+# The EXTBlock that extblock.py grows round each resistor stops 0.12 um short of the
+# next one's, under the deck's 0.31 um space, so we block the whole row as one.
+set block_right [expr {$degen_x + $re_count * $re_pitch + 0.26}]
+property MASKHINTS_EXTBLOCK "[expr {$degen_x + 0.38}] [expr {$degen_y + 0.38}] $block_right [expr {$degen_y + 2.1}]"
 
 anchor [list $mon_x $switch_y]
 magic::gencell sg13g2::sg13_lv_nmos xmon w $mon_finger l 0.13 nf 20 m 1 guard 1 conn_gates 1
 anchor [list $moff_x $switch_y]
 magic::gencell sg13g2::sg13_lv_pmos xmoff w $moff_w l 0.13 nf 1 m 1 guard 1
 
-npn npn13G2_nx8 $q1_x $q1_y
+foreach x $q1_xs {
+    npn npn13G2_nx2 $x $q1_y
+}
 npn npn13G2_nx4 $q2_x $q2_y
 
 anchor $rs_at
@@ -111,7 +132,7 @@ magic::gencell sg13g2::rhigh xrhold w [lindex $hold_size 0] l [lindex $hold_size
 rotate 90
 
 anchor $cs_at
-magic::gencell sg13g2::cap_cmim xcs w $cs_w l $cs_w
+magic::gencell sg13g2::cap_cmim xcs w $cs_w l $cs_l
 anchor $cc_at
 magic::gencell sg13g2::cap_cmim xcc w $cc_w l $cc_w
 anchor $cas_at
@@ -169,35 +190,49 @@ rect metal3 [expr {$drain_x - 0.1}] [expr {$switch_y + 2.8}] [expr {$drain_x + 0
 # The top gate strap alone is short of the Metal2 minimum area.
 rect metal2 [expr {$moff_x + 0.51}] [expr {$switch_y + $moff_w + 0.665}] [expr {$moff_x + 1.02}] [expr {$switch_y + $moff_w + 1.2}]
 
-# es plate under xre
-lassign [head_x $degen_x $re_size] head_lo head_hi
-set es_hi [expr {$degen_y + 0.935}]
-rect metal2 $head_lo $es_lo $head_hi $es_hi
-rect metal3 $head_lo $es_lo $head_hi $es_hi
-rect via2 [expr {$head_lo + 0.1}] [expr {$es_lo + 0.1}] [expr {$head_hi - 0.1}] [expr {$es_hi - 0.1}]
+# heads of xre's resistors, left to right
+set re_heads {}
+for {set k 0} {$k < $re_count} {incr k} {
+    lappend re_heads [head_x [expr {$degen_x + $k * $re_pitch}] $re_size]
+}
 
-# e plate from xre up to Q1's emitters
+# es plate across the near heads
+set es_left [lindex $re_heads 0 0]
+set es_right [lindex $re_heads end 1]
+set es_hi [expr {$degen_y + 0.935}]
+rect metal2 $es_left $es_lo $es_right $es_hi
+rect metal3 $es_left $es_lo $es_right $es_hi
+rect via2 [expr {$es_left + 0.1}] [expr {$es_lo + 0.1}] [expr {$es_right - 0.1}] [expr {$es_hi - 0.1}]
+
+# e1 to e4, each far head up to its own device's emitters
 set e_lo [far_head $degen_y $re_size]
 set e_hi [expr {$degen_y + 4.0}]
-set q1_left [expr {$q1_x - 0.925}]
-set q1_right [expr {$q1_x + 13.875}]
-rect metal2 $head_lo $e_lo $head_hi $e_hi
-rect metal3 $head_lo $e_lo $head_hi $e_hi
-rect via2 [expr {$head_lo + 0.1}] [expr {$e_lo + 0.1}] [expr {$head_hi - 0.1}] [expr {$e_hi - 0.1}]
-rect metal2 $q1_left $e_lo $q1_right [expr {$q1_y + 0.77}]
-rect metal3 $q1_left $e_lo $q1_right [expr {$q1_y + 0.4}]
-rect via2 [expr {$q1_left + 0.1}] [expr {$e_lo + 0.1}] [expr {$q1_right - 0.1}] [expr {$q1_y + 0.3}]
+foreach x $q1_xs head $re_heads {
+    lassign $head head_lo head_hi
+    rect metal2 $head_lo $e_lo $head_hi $e_hi
+    rect metal3 $head_lo $e_lo $head_hi $e_hi
+    rect via2 [expr {$head_lo + 0.1}] [expr {$e_lo + 0.1}] [expr {$head_hi - 0.1}] [expr {$e_hi - 0.1}]
+    set left [expr {$x - 0.925}]
+    set right [expr {$x + 2.775}]
+    rect metal2 $left $e_lo $right [expr {$q1_y + 0.77}]
+    rect metal3 $left $e_lo $right [expr {$q1_y + 0.4}]
+    rect via2 [expr {$left + 0.1}] [expr {$e_lo + 0.1}] [expr {$right - 0.1}] [expr {$q1_y + 0.3}]
+}
 
-# x from Q1's collector to Q2's emitters
+# x from Q1's collectors to Q2's emitters
 set collector_lo [expr {$q1_y + 1.02}]
 set collector_hi [expr {$q1_y + 1.46}]
 set q2_left [expr {$q2_x - 0.925}]
 set q2_right [expr {$q2_x + 6.475}]
-rect metal2 $q1_left $collector_lo $q1_right $collector_hi
-rect metal3 $q1_left $collector_lo $q1_right [expr {$collector_hi + 0.1}]
+foreach x $q1_xs {
+    set left [expr {$x - 0.925}]
+    set right [expr {$x + 2.775}]
+    rect metal2 $left $collector_lo $right $collector_hi
+    rect via1 [expr {$left + 0.1}] [expr {$collector_lo + 0.1}] [expr {$right - 0.1}] [expr {$collector_hi - 0.1}]
+    rect via2 [expr {$left + 0.1}] [expr {$collector_lo + 0.1}] [expr {$right - 0.1}] [expr {$collector_hi - 0.1}]
+}
+rect metal3 [expr {$q1_first - 0.925}] $collector_lo [expr {$q1_last + 2.775}] [expr {$collector_hi + 0.1}]
 rect metal3 $q2_left $collector_lo $q2_right [expr {$q2_y + 0.25}]
-rect via1 [expr {$q1_left + 0.1}] [expr {$collector_lo + 0.1}] [expr {$q1_right - 0.1}] [expr {$collector_hi - 0.1}]
-rect via2 [expr {$q1_left + 0.1}] [expr {$collector_lo + 0.1}] [expr {$q1_right - 0.1}] [expr {$collector_hi - 0.1}]
 rect via2 [expr {$q2_left + 0.1}] [expr {$q2_y - 0.7}] [expr {$q2_right - 0.1}] [expr {$q2_y + 0.15}]
 
 # Q2's base to vcas, and vcas up to xcas's top plate
@@ -239,17 +274,18 @@ foreach via {via2 via3 via4} {
     rect $via [expr {$plate_x + 0.1}] [expr {$vb_lo + 0.1}] [expr {$plate_x + 8.9}] [expr {$vb_hi - 0.1}]
 }
 
-# b strip, xrc's end to Q1's base
-# The far heads of xrs and xrb sit under the strip and join it on Metal2.
+# b strip from xrc's end to Q1's bases
+# The far head of xrs sits under the strip and joins it on Metal2. The bases are
+# chained on Metal1 through the base bars, under the e columns.
 set drop_x [expr {[lindex $rc_at 0] + 0.45}]
-rect metal2 $drop_x $b_lo [expr {$q1_x - 3.5}] $b_hi
-rect metal1 [expr {$q1_x - 4.5}] $b_lo [expr {$q1_x - 3.5}] $b_hi
-rect via1 [expr {$q1_x - 4.4}] [expr {$b_lo + 0.1}] [expr {$q1_x - 3.6}] [expr {$b_hi - 0.1}]
-rect metal1 [expr {$q1_x - 3.6}] [expr {$q1_y - 1.26}] [expr {$q1_x - 0.9}] [expr {$q1_y - 1.02}]
+rect metal2 $drop_x $b_lo [expr {$q1_first - 3.5}] $b_hi
+rect metal1 [expr {$q1_first - 4.5}] $b_lo [expr {$q1_first - 3.5}] $b_hi
+rect via1 [expr {$q1_first - 4.4}] [expr {$b_lo + 0.1}] [expr {$q1_first - 3.6}] [expr {$b_hi - 0.1}]
+rect metal1 [expr {$q1_first - 3.6}] [expr {$q1_y - 1.4}] [expr {$q1_last + 2.825}] [expr {$q1_y - 1.02}]
 
 # b up to xcs's top plate
 # The bottom plate is tap_in, and b reaches TopMetal1 just above its top edge.
-set plate_top [expr {[lindex $cs_at 1] + $cs_w + 1.2}]
+set plate_top [expr {[lindex $cs_at 1] + $cs_l + 1.2}]
 set riser_lo [expr {$plate_top + 0.2}]
 set riser_hi [expr {$riser_lo + 1.0}]
 set riser_x [expr {$drop_x + 0.32}]
@@ -257,17 +293,20 @@ stack_to_m5 $riser_x $riser_lo [expr {$riser_x + 2.0}] $riser_hi
 rect via5 [expr {$riser_x + 0.1}] [expr {$riser_lo + 0.1}] [expr {$riser_x + 1.9}] [expr {$riser_hi - 0.1}]
 rect metal6 [expr {[lindex $cs_at 0] + 0.8}] [expr {$plate_top - 1.0}] [expr {$riser_x + 2.32}] [expr {$riser_hi + 0.3}]
 
-# xrb's near end to vb
+# xrb's near end to vb, and its far end up the left of xre to the b strip on Metal2
 lassign [head_x [lindex $rb_at 0] $rb_size] x1 x2
 set y [expr {[lindex $rb_at 1] + 0.565}]
 rect via2 [expr {$x1 + 0.1}] [expr {$y + 0.055}] [expr {$x2 - 0.1}] [expr {$y + 0.315}]
 rect metal3 [expr {$x1 - 0.1}] $vb_lo [expr {$x2 + 0.1}] [expr {$y + 0.435}]
 rect via2 $x1 [expr {$vb_lo + 0.1}] $x2 [expr {$vb_hi - 0.1}]
+set x [expr {($x1 + $x2) / 2}]
+rect metal2 [expr {$x - 0.2}] [far_head [lindex $rb_at 1] $rb_size] [expr {$x + 0.2}] $b_lo
 
 # guard rings of xrs and xrb to xre's
 set rb_x [lindex $rb_at 0]
-rect metal1 [expr {[lindex $rs_at 0] + [lindex $rs_size 0] + 1.04}] [expr {[lindex $rs_at 1] + 1.0}] [expr {$rb_x - 0.08}] [expr {[lindex $rs_at 1] + 1.5}]
-rect metal1 [expr {$rb_x + 2.1}] [expr {$degen_y + 0.3}] [expr {$degen_x + 0.02}] [expr {$degen_y + 0.8}]
+set rs_right [expr {[lindex $rs_at 0] + [lindex $rs_size 0] + 1.04}]
+rect metal1 $rs_right [expr {$degen_y + 1.7}] [expr {$degen_x + 0.02}] [expr {$degen_y + 2.2}]
+rect metal1 [expr {$degen_x - 0.08}] [expr {$degen_y - 0.85}] [expr {$rb_x + 2.2}] [expr {$degen_y}]
 
 # tap_in pad and strap on TopMetal1, onto xcs's bottom plate
 # The strap stops 1.7 um short of the top plate for TopMetal1 spacing.
@@ -318,12 +357,14 @@ rect via2 [expr {$hold_x + 0.55}] [expr {$vhold_lo + 0.1}] [expr {$hold_x + 0.95
 
 # substrate ties
 # The HBT rings have no contacts, so each tap is drawn 0.07 um inside the ring
-# and 0.27 um off TRANS. Q1's bottom ring joins xre's guard ring, which goes up
+# and 0.27 um off TRANS. Q1's bottom rings join xre's guard ring, which goes up
 # to xcas's bottom plate at its right end, as does Q2's top ring.
 set tap_lo [expr {$q1_y - 2.86}]
-rect psc [expr {$q1_x - 2.4}] $tap_lo [expr {$q1_x + 15.35}] [expr {$tap_lo + 0.16}]
-rect metal1 [expr {$q1_x - 2.5}] [expr {$degen_y + 2.4}] [expr {$q1_x + 15.45}] [expr {$tap_lo + 0.21}]
-set ring_x [expr {$degen_x + [lindex $re_size 0] + 0.8}]
+foreach x $q1_xs {
+    rect psc [expr {$x - 2.4}] $tap_lo [expr {$x + 4.25}] [expr {$tap_lo + 0.16}]
+    rect metal1 [expr {$x - 2.5}] [expr {$degen_y + 2.4}] [expr {$x + 4.35}] [expr {$tap_lo + 0.21}]
+}
+set ring_x [expr {$degen_x + $re_count * $re_pitch + 0.32}]
 stack_m1_to_m5 $ring_x [expr {$degen_y + 0.3}] [expr {$ring_x + 0.4}] [expr {$degen_y + 2.2}]
 set tap_lo [expr {$q2_y + 3.15}]
 set tie_x [expr {[lindex $cas_at 0] + 0.2}]

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Draws doc/core_layout.png from build/layout/core.gds, the whole core as drawn: the four gain
-cells on their 75 um pitch with the terminations at the row's ends, bias and power-down beside
-the row's input end, and the rails and supply straps between them."""
+cells on their 75 um pitch with the terminations at the row's ends, the input termination's
+capacitors below the band kept for the input line's inductors, bias and power-down beside the
+row, and the rails and supply straps between them."""
 
 import os
 import sys

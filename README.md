@@ -11,13 +11,13 @@ power-down.
 
 ```
         input line (lumped, 50 ohm, fc ~ 90 GHz)
- in ──┬──L/2──┬───L───┬───L───┬───L───┬──L/2──┬── Rt 50 ── vterm
-      │     Cs||Rs  Cs||Rs  Cs||Rs  Cs||Rs    │
-      │     ┌─┴─┐   ┌─┴─┐   ┌─┴─┐   ┌─┴─┐     │      cell: Q1 (Nx 8, Re, emitter switch)
-      │     │ 1 │   │ 2 │   │ 3 │   │ 4 │     │            Q2 cascode on vcas
+ in ──┬──L/2──┬───L───┬───L───┬───L───┬──L/2──┬── Rt 50 ──┬── vterm
+      │     Cs||Rs  Cs||Rs  Cs||Rs  Cs||Rs    │         8 ohm + 10 pF
+      │     ┌─┴─┐   ┌─┴─┐   ┌─┴─┐   ┌─┴─┐     │      cell: Q1 (4 x Nx 2, each on its own Re),
+      │     │ 1 │   │ 2 │   │ 3 │   │ 4 │     │            emitter switch, Q2 cascode on vcas
       │     └─┬─┘   └─┬─┘   └─┬─┘   └─┬─┘     │
  vcc ─Rt 50──L/2──┴───L───┴───L───┴───L───┴──L/2──── out ── modulator 50 ohm to vcc
-        output line
+        output line, pads with 13 ohm under each
 
  en, clk, rst_n ── clock gate ── seq ── bias_en, start, cascode, clamp, ready
                                           │
@@ -28,20 +28,27 @@ power-down.
 The blocks are hand-written SPICE subcircuits in `cells/`, one a file, and the sequencer is
 `rtl/seq.sv`. The macro runs in ngspice as transistors, with the sequencer compiled by
 Icarus and co-simulated through `d_cosim`; its outputs reach the analog blocks through kit
-standard-cell inverters. The four leaf blocks of the core are drawn by one short Magic Tcl
-script each in `layout/`, checked by DRC and LVS, and every bench simulates their
-extraction (capacitance only); the wiring between the blocks and the lines' inductors stay
-schematic.
+standard-cell inverters. The core is drawn whole: one short Magic Tcl script a leaf block
+and one more, `layout/core.tcl`, that places them and draws the rails between them. The
+core is checked by DRC and LVS, and every bench simulates its extraction (capacitance
+only). The lines with their inductors and pads stay schematic, outside the core.
+
+The terminations are short rppd resistors, so that the contact heads, which the kit's
+corners hold fixed, make a third of their value: they move by about 6 % over the corners
+instead of 10 %, which keeps the gain flat across the band. The input termination returns
+to vterm and decouples it through 8 ohm and 10 pF, because the vterm buffer turns
+inductive above 1 GHz.
 
 | Block | File | Contents |
 |---|---|---|
-| `gain_cell` | `cells/gain_cell.sp`, `layout/gain_cell.tcl` | Cs, Rs, Rb, Rc/Cc, Q1, Re, emitter switch, Q2, vcas decoupling, cascode-node tie |
+| `gain_cell` | `cells/gain_cell.sp`, `layout/gain_cell.tcl` | Cs, Rs, Rb, Rc/Cc, Q1 as four devices each with its own Re, emitter switch, Q2, vcas decoupling, cascode-node tie |
 | `bias` | `cells/bias.sp`, `layout/bias.tcl` | PTAT core (1:16) and start-up, replica and beta helper (vb), vterm buffer, vcasr leg |
 | `power_down` | `cells/power_down.sp`, `layout/power_down.tcl` | level shifters, emitter-switch driver, vcas join and hold, vhold dividers |
-| `termination` | `cells/termination.sp`, `layout/termination.tcl` | rppd 50 ohm |
-| `line_in`, `line_out` | `cells/line_*.sp` | lumped lines, inductors with Q of 15 at 20 GHz, tap pads |
-| `wire_loads` | `cells/wire_loads.sp` | estimated wiring between the drawn blocks, schematic only |
-| `core`, `amp`, `pulda` | `cells/*.sp` | the levels above |
+| `termination` | `cells/termination.sp`, `layout/termination.tcl` | input line's rppd 50 ohm to vterm, vterm's damped decoupling |
+| `back_termination` | `cells/back_termination.sp`, `layout/back_termination.tcl` | output line's rppd 50 ohm to vcc, four short segments |
+| `core` | `cells/core.sp`, `layout/core.tcl` | four gain cells, both terminations, bias and power-down, and the rails between them |
+| `line_in`, `line_out` | `cells/line_*.sp` | lumped lines, inductors with Q of 15 at 20 GHz, output tap pads |
+| `amp`, `pulda` | `cells/*.sp` | the levels above |
 | `seq` | `rtl/seq.sv` | synchroniser, settle, cascode and ready counts, power-down order |
 | model | `model/pulda.sv`, `model/run.py` | real-number model with the sequencer inside, fitted at each corner to its own transistor runs |
 | sequencer bench | `tb/seq_tb.sv`, `tb/seq_reset_tb.sv` | self-checking bench around the model, and the reset test |
@@ -96,30 +103,37 @@ on the way in `doc/failures.rst`.
 Each leaf block is one Magic Tcl script in `layout/` with explicit placement and wires. The
 kit's generators draw the MOS devices, resistors and MIM capacitors; the HBTs are the kit's
 KLayout PCells (`layout/npn.py`), and `layout/extblock.py` adds the resistor markers that
-Magic leaves out. `make gds` draws every block into `build/layout/`, and `make layout` then
-runs `signoff run signoff/core.toml`: zero DRC errors and an LVS match for each block, and
-one row on each block alone, simulated from its extraction at tt, ss_hot and ff_cold.
+Magic leaves out. `layout/core.tcl` reads the blocks' GDS, places them as the floor plan has
+them and draws the rails between them: vb, vcas, vhold and `on` along the cells, vterm to
+the input termination, the level shifters' outputs into the bias block, and the supplies
+and ground as wide straps. `make gds` draws everything into `build/layout/`, and
+`make layout` runs `signoff run signoff/blocks.toml` (each leaf block alone: DRC, LVS and
+one row on it) and `signoff run signoff/core.toml` (the whole core: DRC, LVS and one row on
+the core alone), each row simulated from the extraction at tt, ss_hot and ff_cold.
 
 | Block | Size (um) | Drawn for |
 |---|---|---|
-| `gain_cell` | 70.0 x 44.8 | one cell placed four times on a 75 um pitch in one orientation; `tap_in` on the bottom edge and `tap_out` on the top, facing the lines' inductors; rails that abut; emitter path through Re and the switch short and wide; Q2's base decoupling beside Q2 |
+| `core` | 734.8 x 224.1 | the gain cells in a row along the top edge, output taps on that edge and input taps on the row's bottom edge, facing the lines' inductors; bias and power-down beside the row's input end, with a channel of Metal4 columns between them; supplies and ground on TopMetal2 |
+| `gain_cell` | 70.0 x 44.8 | one cell placed four times on a 75 um pitch in one orientation; rails that run on through the gaps; Q1's four devices 15.3 um apart, each straight over its own Re; Q2's base decoupling beside Q2 |
 | `bias` | 344.0 x 179.7 | PTAT pair common-centroid (qb qb qa qa qb qb); mirror as 19 interdigitated units with a dummy at each end; replica in the cells' orientation |
 | `power_down` | 225.0 x 38.0 | each level shifter with its buffers, lv and hv wells apart |
-| `termination` | 41.5 x 9.8 | one rppd, 40 um wide |
+| `termination` | 119.4 x 144.4 | the 4 um resistor beside the row's end with iend short and narrow; the decoupling capacitors below, clear of the input line's inductors |
+| `back_termination` | 18.0 x 12.4 | four 16.5 um segments stacked on shared guard rings, straps as wide as their heads |
 
-| Row (core configuration) | Worst, extracted | Limit | Where |
+| Row | Worst, extracted | Limit | Where |
 |---|---|---|---|
-| one cell's transconductance at 5 mA, 1 GHz | 38.6 mS | at least 30 mS | ss_hot |
-| termination resistance | 45.0 ohm | 41 to 61 ohm | ff_cold |
-| vterm less vb after enable | 0.68 mV | within 15 mV | tt |
-| bias_en to en_hv through a level shifter | 3.31 ns | at most 4 ns | ss_hot |
+| the four cells' current with the core enabled | 18.1 mA | 17 to 23 mA | tt (core) |
+| one cell's transconductance at 5 mA, 1 GHz | 39.0 mS | at least 30 mS | ss_hot (blocks) |
+| input termination resistance | 47.0 ohm | 41 to 61 ohm | ff_cold (blocks) |
+| back-termination resistance at 10 mA | 47.0 ohm | 41 to 61 ohm | ff_cold (blocks) |
+| vterm less vb after enable | 0.68 mV | within 15 mV | tt (blocks) |
+| bias_en to en_hv through a level shifter | 3.31 ns | at most 4 ns | ss_hot (blocks) |
 
-A planted layout fault (`tests/faults/emitter_strap.patch`, a Metal1 strap across a cell's
-emitter resistor) is caught by LVS. `doc/core_layout.png` (drawn by `layout/render.py`)
-places the blocks as the floor plan assumes; the wiring between them is not drawn, and
-`cells/wire_loads.sp` estimates its capacitance.
+A planted layout fault (`tests/faults/emitter_strap.patch`, a Metal1 strap across one of a
+cell's emitter resistors) is caught by the core's LVS. `doc/core_layout.png` (drawn by
+`layout/render.py`) shows the whole drawn core.
 
-![Drawn blocks placed as the floor plan](doc/core_layout.png)
+![The drawn core](doc/core_layout.png)
 
 ## Set-up
 
