@@ -145,7 +145,7 @@ project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. 
 stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
 
 ```
-make typ     # draws the blocks, then every bench at typical on their extraction
+make typ     # draws the core, then every bench at typical on its extraction
 make test    # the project's own tests
 ```
 
@@ -153,8 +153,11 @@ make test    # the project's own tests
 reset test, `make flow` takes the sequencer through the flow, and `make noise` runs the
 noise bench at the five corners.
 
-CI runs `.ci/run`, which installs what it needs, builds the sequencer and the drawn blocks,
-runs `make test`, and then runs `signoff run` whole on `signoff/core.toml`,
-`signoff/pulda.toml` and `signoff/crossed.toml` (the crossings of the specification's
-ranges that once failed a row), side by side. A clean clone takes 21 to 27 minutes on
-8 cores.
+CI runs `.ci/run`, which installs what it needs, builds the sequencer and the drawn core,
+runs `make test`, and then runs `signoff run` whole on `signoff/blocks.toml`,
+`signoff/core.toml`, `signoff/pulda.toml` and `signoff/crossed.toml` (the crossings of the
+specification's ranges that once failed a row), side by side. A clean clone takes
+CI_MINUTES minutes on 8 cores.
+
+The differential version with its 2:1 selector, the specification's later work, is not
+built yet; it stands in `signoff/pending`.
