@@ -394,7 +394,10 @@ Operating point of the sparam run at ss_hot
    again, so the cause was the iteration's path and not a part. The bench now has the
    1 Tohm shunt on every node that the eye and wake benches have. The pd run at ff_cold
    and 100 C failed the same way under KLU on the whole core's extraction, and has the
-   sleep bench's 10 Tohm shunt now (5.64 uA there, against 10 uA).
+   sleep bench's 10 Tohm shunt now (5.64 uA there, against 10 uA). In the first clean-clone
+   CI on the whole core, the wake run's operating point failed at ff_hot under KLU with its
+   1 Tohm shunt; 0.1, 10 and 100 Tohm all let it through there, and 100 Gohm did at every
+   corner, so the wake bench, which reads no current, has 100 Gohm.
 
 Planted faults that were tried and left out
    The gain cell's degeneration at twice its length (1 um) takes S21 at 1 GHz to 10.6 dB
