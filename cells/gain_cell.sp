@@ -23,7 +23,8 @@ xcc bc vb cap_cmim w=27u l=27u
 * Spread over four devices, Q1 heats 13 % less than as one of Nx = 8, and its droop
 * below the thermal time constant shrinks with it. The boost that corrects the droop
 * cannot follow its change from 0 to 100 C, so what is left over shrinks too. Each
-* device has its own quarter of Re, which also ballasts them against each other.
+* device has its own quarter of Re. On one emitter node the sign-off extraction merged
+* the four into one device of Nx = 8, and the quarters ballast them as well.
 xq1a x b e1 gnd npn13G2 Nx=2
 xq1b x b e2 gnd npn13G2 Nx=2
 xq1c x b e3 gnd npn13G2 Nx=2

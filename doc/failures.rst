@@ -396,7 +396,7 @@ Operating point of the sparam run at ss_hot
    and 100 C failed the same way under KLU on the whole core's extraction, and has the
    sleep bench's 10 Tohm shunt now (5.64 uA there, against 10 uA). In the first clean-clone
    CI on the whole core, the wake run's operating point failed at ff_hot under KLU with its
-   1 Tohm shunt; 0.1, 10 and 100 Tohm all let it through there, and 100 Gohm did at every
+   1 Tohm shunt; 10 Gohm, 100 Gohm and 10 Tohm all let it through there, and 100 Gohm did at every
    corner, so the wake bench, which reads no current, has 100 Gohm.
 
 Planted faults that were tried and left out

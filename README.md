@@ -56,35 +56,37 @@ inductive above 1 GHz.
 
 ## Results at typical
 
-Figures at the typical corner (tt, 2.5 V, 27 C). The schematic column is from the transistor
-schematic with estimated wire loads, made by `make typ_schematic`; the extracted column
-simulates the four drawn blocks' extraction, with the estimated wiring between them, and
-comes from a run of `.ci/run` on a clean clone (`signoff run signoff/pulda.toml`), which
-`make typ` repeats at tt. The schematic column was made before the benches moved to KLU and
-to ngspice's usual truncation tolerance beside the sequencer's bridges (see the design
-failures), which moved the power-down currents by up to 0.15 uA on the extraction. The
-worst figures over the five corners and the mismatch samples are in the datasheet.
+Figures at the typical corner (tt, 2.5 V, 27 C), with the worst over the five corners
+beside them, from a run of `.ci/run` on a clean clone (`signoff run signoff/pulda.toml`),
+which `make typ` repeats at tt. Every bench simulates the whole drawn core's extraction
+(capacitance only); the run folders' netlists hold the core as Magic extracted it, with its
+1,365 wiring capacitors. Wake-up figures at ff_hot come from the second clean-clone run,
+after the wake bench's node shunt changed (see the design failures).
 
-| Figure | Schematic | Extracted | Limit | Bench |
+| Figure | tt | Worst (corner) | Limit | Bench |
 |---|---|---|---|---|
-| S21 at 1 GHz | 12.78 dB | 12.77 dB | at least 9 dB | sparam |
-| -3 dB bandwidth | 93.5 GHz | 87.5 GHz | at least 35 GHz | sparam |
-| least mu, 0.1 to 100 GHz | 1.134 | 1.043 | above 1 | sparam |
-| S11 / S22, highest to 30 GHz | -22.5 / -20.3 dB | -15.4 / -17.8 dB | -10 dB (stretch) | sparam |
-| S21 flatness, 10 MHz to 5 GHz | 0.12 dB | 0.16 dB | 0.3 dB (project row) | sparam |
-| active power | 72.4 mW | 72.4 mW | at most 110 mW | sparam |
-| S21 over 20 mismatch samples | not run | 12.25 to 13.36 dB | at least 9 dB | sparam |
-| eye opening, 40 Gbit/s PRBS7 | 0.785 V | 0.780 V | at least 0.35 V | eye |
-| en to tone within 1 dB | 30 ns | 30 ns | at most 40 ns | wake |
-| the same, en back 12 ns after falling | 18 ns | 18 ns | at most 40 ns (project row) | wake |
-| tone gain after ready | 12.51 dB | 12.48 dB | at least 9 dB | wake |
-| ready after the 1 dB point | 7.8 ns | 7.8 ns | at least 0 | wake |
-| power-down current at 100 C | 4.34 uA | 4.19 uA | at most 10 uA | pd |
-| current 2 us after en falls, 100 C | 3.90 uA | 3.78 uA | at most 10 uA (project row) | sleep |
-| highest HBT VCE (eye, power-down, wake) | 1.27 / 1.30 / 1.38 V | 1.24 / 1.30 / 1.36 V | at most 1.5 V | eye, pd, wake |
-| highest HBT VCE, both supply orders | 1.33 V | 1.31 V | at most 1.5 V (project row) | startup |
-| cell current after a supply ramp | 18.5 mA | 18.5 mA | at least 10 mA | startup |
-| bias loop undershoot after a load step | 2.4 % | 10.5 % | at most 20 % | loop |
+| S21 at 1 GHz | 12.83 dB | 11.49 dB (ss_hot) | at least 9 dB | sparam |
+| least S21, 0.1 to 35 GHz | 12.67 dB | 10.62 dB (ss_hot) | at least 9 dB (project row) | sparam |
+| S21 ripple, 0.1 to 35 GHz | 0.20 dB | 1.05 dB (ff_hot) | at most 1 dB (project row, pending) | sparam |
+| group-delay spread, 1 to 35 GHz | 1.8 ps | 2.9 ps (ff_hot) | at most 5 ps (project row) | sparam |
+| S21 flatness, 10 MHz to 5 GHz | 0.09 dB | 0.22 dB (ff_cold) | at most 0.3 dB (project row) | sparam |
+| -3 dB bandwidth | 74.6 GHz | 64.0 GHz (ss_hot) | at least 35 GHz | sparam |
+| least mu, 0.1 to 100 GHz | 3.25 | 2.56 (ss_hot) | above 1 | sparam |
+| S11 / S22, highest to 30 GHz | -22.8 / -14.5 dB | -18.7 / -11.8 dB | -10 dB (stretch) | sparam |
+| active power | 71.5 mW | | at most 110 mW | sparam |
+| S21 over 20 mismatch samples | 12.48 to 13.40 dB | | at least 9 dB | sparam |
+| ripple over 20 mismatch samples | 0.16 to 0.38 dB | | at most 1 dB (project row) | sparam |
+| eye opening, 40 Gbit/s PRBS7 | 0.785 V | 0.684 V (ss_hot) | at least 0.35 V | eye |
+| en to tone within 1 dB | 30 ns | WAKE_WORST | at most 40 ns | wake |
+| the same, en back 12 ns after falling | 18 ns | REWAKE_WORST | at most 40 ns (project row) | wake |
+| tone gain after ready | 12.43 dB | TONE_WORST | at least 9 dB | wake |
+| ready after the 1 dB point | 7.8 ns | READY_WORST | at least 0 | wake |
+| power-down current at 100 C | 4.19 uA | 5.64 uA (ff_cold) | at most 10 uA | pd |
+| current 2 us after en falls, 100 C | 3.78 uA | 5.17 uA (ff_cold) | at most 10 uA (project row) | sleep |
+| highest HBT VCE (eye, power-down, wake) | 1.25 / 1.30 / 1.34 V | 1.39 / 1.37 / VCEW_WORST V | at most 1.5 V | eye, pd, wake |
+| highest HBT VCE, both supply orders | 1.15 V | 1.38 V (ff_hot) | at most 1.5 V (project row) | startup |
+| cell current after a supply ramp | 18.1 mA | 14.7 mA (ss_cold) | at least 10 mA | startup |
+| bias loop undershoot after a load step | 10.4 % | 11.3 % (ff_cold) | at most 20 % | loop |
 
 The datasheet (`doc/datasheet.rst`) gives every row at its worst corner, the curves over
 the five corners, the noise and the model's figures, each with the run that made it;
@@ -123,9 +125,9 @@ the core alone), each row simulated from the extraction at tt, ss_hot and ff_col
 | Row | Worst, extracted | Limit | Where |
 |---|---|---|---|
 | the four cells' current with the core enabled | 18.1 mA | 17 to 23 mA | tt (core) |
-| one cell's transconductance at 5 mA, 1 GHz | 39.0 mS | at least 30 mS | ss_hot (blocks) |
+| one cell's transconductance at 5 mA, 1 GHz | 39.1 mS | at least 30 mS | ss_hot (blocks) |
 | input termination resistance | 47.0 ohm | 41 to 61 ohm | ff_cold (blocks) |
-| back-termination resistance at 10 mA | 47.0 ohm | 41 to 61 ohm | ff_cold (blocks) |
+| back-termination resistance at 10 mA | 46.8 ohm | 41 to 61 ohm | ff_cold (blocks) |
 | vterm less vb after enable | 0.68 mV | within 15 mV | tt (blocks) |
 | bias_en to en_hv through a level shifter | 3.31 ns | at most 4 ns | ss_hot (blocks) |
 
