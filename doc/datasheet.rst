@@ -152,13 +152,14 @@ at 1 GHz from the bench's own AC run at the same corner.
 
 .. include:: results_model.rst
 
-The two poles cannot follow the lines' steep cut-off above 80 GHz, so the fit stops at the
-first point 6 dB below the low band (81 GHz fitted against 87 GHz on transistors at tt).
-The transistors clip unevenly, about 0.46 V above the resting output and 1.2 V below it,
-where the model's tanh is symmetric and fitted to half the peak-to-peak swing. The wake-up
-settling is taken from a start out of full power-down, so the model is pessimistic for an
-``en`` that returns during the power-down count, which the transistors finish in 18 to
-19 ns.
+The two poles cannot follow the lines' steep cut-off above 70 GHz, so the fit stops at the
+first point 6 dB below the low band (a -3 dB point of 70.7 GHz in the fit against 74.6 GHz
+on transistors at tt, model and sparam benches of the sign-off run). The transistors clip
+unevenly, much closer above the resting output than below it (measured before the core was
+drawn whole: 0.46 V above and 1.2 V below), where the model's tanh is symmetric and
+fitted to half the peak-to-peak swing. The wake-up settling is taken from a start out of
+full power-down, so the model is pessimistic for an ``en`` that returns during the
+power-down count, which the transistors finish in 18 to 19 ns.
 
 Not run or not met
 ------------------

@@ -55,7 +55,7 @@ def save(figure, name):
 def sparam(runs, source):
     figure, axes = plt.subplots(2, 2, figsize=(8, 5.6), dpi=90, sharex=True)
     panels = (("S21 (dB)", 0, (-10, 20)), ("S11 (dB)", 1, (-40, 0)), ("S22 (dB)", 2, (-40, 0)),
-              ("mu", 3, (0.9, 2.0)))
+              ("mu", 3, (0.5, 6.0)))
     for corner in CORNERS:
         freq, signals = record(runs, "sparam", corner, "sparam_out.txt", 4)
         for axis, (label, index, limits) in zip(axes.flat, panels):
@@ -63,7 +63,7 @@ def sparam(runs, source):
             axis.set_ylabel(label)
             axis.set_ylim(*limits)
     for axis in axes.flat:
-        axis.set_xlim(0.01, 100)
+        axis.set_xlim(0.01, 200)
         axis.grid(True, which="both", alpha=0.3)
     for axis in axes[1]:
         axis.set_xlabel("frequency (GHz)")

@@ -60,8 +60,7 @@ Figures at the typical corner (tt, 2.5 V, 27 C), with the worst over the five co
 beside them, from a run of `.ci/run` on a clean clone (`signoff run signoff/pulda.toml`),
 which `make typ` repeats at tt. Every bench simulates the whole drawn core's extraction
 (capacitance only); the run folders' netlists hold the core as Magic extracted it, with its
-1,365 wiring capacitors. Wake-up figures at ff_hot come from the second clean-clone run,
-after the wake bench's node shunt changed (see the design failures).
+1,365 wiring capacitors.
 
 | Figure | tt | Worst (corner) | Limit | Bench |
 |---|---|---|---|---|
@@ -77,13 +76,13 @@ after the wake bench's node shunt changed (see the design failures).
 | S21 over 20 mismatch samples | 12.48 to 13.40 dB | | at least 9 dB | sparam |
 | ripple over 20 mismatch samples | 0.16 to 0.38 dB | | at most 1 dB (project row) | sparam |
 | eye opening, 40 Gbit/s PRBS7 | 0.785 V | 0.684 V (ss_hot) | at least 0.35 V | eye |
-| en to tone within 1 dB | 30 ns | WAKE_WORST | at most 40 ns | wake |
-| the same, en back 12 ns after falling | 18 ns | REWAKE_WORST | at most 40 ns (project row) | wake |
-| tone gain after ready | 12.43 dB | TONE_WORST | at least 9 dB | wake |
-| ready after the 1 dB point | 7.8 ns | READY_WORST | at least 0 | wake |
+| en to tone within 1 dB | 30 ns | 31 ns (ff_hot) | at most 40 ns | wake |
+| the same, en back 12 ns after falling | 18 ns | RE31 ns (ff_hot) | at most 40 ns (project row) | wake |
+| tone gain after ready | 12.43 dB | 10.99 dB (ss_hot) | at least 9 dB | wake |
+| ready after the 1 dB point | 7.8 ns | 6.8 ns (ff_hot) | at least 0 | wake |
 | power-down current at 100 C | 4.19 uA | 5.64 uA (ff_cold) | at most 10 uA | pd |
 | current 2 us after en falls, 100 C | 3.78 uA | 5.17 uA (ff_cold) | at most 10 uA (project row) | sleep |
-| highest HBT VCE (eye, power-down, wake) | 1.25 / 1.30 / 1.34 V | 1.39 / 1.37 / VCEW_WORST V | at most 1.5 V | eye, pd, wake |
+| highest HBT VCE (eye, power-down, wake) | 1.25 / 1.30 / 1.34 V | 1.39 / 1.37 / 1.40 V (ff_cold, ff_hot, ff_cold) | at most 1.5 V | eye, pd, wake |
 | highest HBT VCE, both supply orders | 1.15 V | 1.38 V (ff_hot) | at most 1.5 V (project row) | startup |
 | cell current after a supply ramp | 18.1 mA | 14.7 mA (ss_cold) | at least 10 mA | startup |
 | bias loop undershoot after a load step | 10.4 % | 11.3 % (ff_cold) | at most 20 % | loop |
