@@ -219,7 +219,7 @@ says what is still missing.
      - medium
      - At the droop itself: Q1 is four devices of Nx = 2, each on its own quarter of Re,
        which heat 13 % less than one of Nx = 8; Rc 3.7 kohm and Cs 12.4 by 13.2 um to suit.
-     - ``signoff/crossed.toml`` flatness row: 0.26 dB at that crossing, 0.29 dB at most
+     - ``signoff/crossed.toml`` flatness row: 0.26 dB at that crossing, 0.28 dB at most
        over the three crossings and the five corners (extracted). Run; met.
    * - C3
      - The wiring between the drawn blocks was an estimate that no check covered.
@@ -341,7 +341,7 @@ What failed, and what was done:
   the divider's high-frequency ratio follow the HBT corner, while the compensating base
   network follows the resistors. Three attempts on the base network each moved the excess
   to the cold end; a fourth, at the droop itself (Q1 spread over four devices), brought it
-  to 0.26 dB at that crossing and 0.29 dB at most over the crossings and corners on the
+  to 0.26 dB at that crossing and 0.28 dB at most over the crossings and corners on the
   whole core's extraction (C2, design failures). It is a row of ``signoff/crossed.toml``.
 - Collector-emitter margin at power-down entry (B6): mended, row ``vce_sleep`` (1.45 V)
   at that crossing in ``signoff/crossed.toml``.

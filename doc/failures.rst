@@ -434,7 +434,8 @@ S21 flatness at the crossings, four attempts
       12.4 um square to 12.4 by 13.2 um for the divider's balance with the wider base
       wiring. On copies of the run that split alone took the worst of the six corners and
       crossings from 0.34 to 0.29 dB where no Rc had brought the single device below
-      0.34 dB. On the extraction the row reads 0.26 dB at this crossing and 0.29 dB at most
-      over the five corners and three crossings (sparam), and it is met. On the schematic
-   the bandwidth at ff_cold now lies beyond the sweep's 100 GHz, so the sparam bench finds
-   no -3 dB point there and fails that run, as it must; the sign-off runs the extraction.
+      0.34 dB. On the extraction the row reads 0.26 dB at this crossing and 0.28 dB at most
+      over the five corners and three crossings (sparam), and it is met.
+
+   On the schematic the bandwidth at ff_cold once lay beyond the sweep's 100 GHz; the sweep
+   now reaches 200 GHz.
