@@ -41,13 +41,13 @@ build/layout/npn/stamp: layout/npn.py
 	$(PYTHON_EXE) layout/npn.py 1 2 4 5 8
 	touch $@
 
-build/layout/%.gds: layout/%.tcl layout/extblock.py build/layout/npn/stamp
+build/layout/%.gds: layout/%.tcl layout/metal.tcl layout/extblock.py build/layout/npn/stamp
 	mkdir -p build/layout
 	$(MAGIC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
 
 # The core reads the blocks' GDS as they are, markers included, so it needs no marker step.
-build/layout/core.gds: layout/core.tcl $(BLOCKS:%=build/layout/%.gds)
+build/layout/core.gds: layout/core.tcl layout/metal.tcl $(BLOCKS:%=build/layout/%.gds)
 	$(MAGIC) layout/core.tcl </dev/null >build/layout/core.log 2>&1
 	test -s $@
 

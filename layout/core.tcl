@@ -1,5 +1,6 @@
 # pulda core: four gain cells, the two terminations, bias and power-down, wired as one cell
 set out [file normalize [file dirname [info script]]/../build/layout]
+source [file normalize [file dirname [info script]]/metal.tcl]
 file delete -force $out/core.mag $out/core.gds
 cd $out
 
@@ -52,26 +53,6 @@ set right_ports {cascode {19.2 224.5} en_hv {20.2 225.9} en_hv_n {21.2 227.3} vc
 # tracks under the power-down block (y above the row's bottom), from its right side back to
 # the columns
 set tracks {en_hv 1.5 en_hv_n 2.5 vcasr 3.5 vcas 4.5 vhold 5.5}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-    paint $layer
-}
-
-# Via between two metals over a pad. Magic cuts via1 to via4 flush with the area, so the
-# metals are drawn 0.06 um larger; TopVia1 needs 0.42 um of TopMetal1 around it.
-proc cut {level x1 y1 x2 y2} {
-    set inset [lindex {0 0.06 0.06 0.06 0.06 0.35 0} $level]
-    rect metal$level $x1 $y1 $x2 $y2
-    rect metal[expr {$level + 1}] $x1 $y1 $x2 $y2
-    rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-}
-
-proc stack {from to x1 y1 x2 y2} {
-    for {set level $from} {$level < $to} {incr level} {
-        cut $level $x1 $y1 $x2 $y2
-    }
-}
 
 proc column {net} {
     global columns bias_x
