@@ -94,6 +94,13 @@ In-band dip with high resistors
    Note that the terminations' spread now leans on the contact heads' resistance, which
    the process specification gives as a target with no limits.
 
+Back-termination contacts
+   The first segmented back-termination (three segments 13.5 um wide) met the poly's
+   1.2 mA/um, but each head holds one row of 39 contacts, 11.7 mA at the process
+   specification's 0.3 mA a contact, against the 12.4 mA that the load draws at ff_hot
+   (sparam) and up to 14 mA with mismatch. The segments are now 16.5 um wide, 48 contacts
+   (14.4 mA) a head, four of them at 0.52 um for the same value and share of head.
+
 S21 ripple at the locked corners, three attempts
    The project's row holds S21 within 1 dB from 0.1 to 35 GHz. On the extraction it reads
    0.20 dB at tt, 0.97 dB at ss_hot, 0.99 dB at ff_cold, 1.04 dB at ss_cold and 1.05 dB
