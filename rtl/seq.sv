@@ -13,7 +13,7 @@
 module seq #(
     parameter int SETTLE_CYCLES = 3,
     parameter int CASCODE_CYCLES = 2,
-    parameter int READY_CYCLES = 2,
+    parameter int READY_CYCLES = 1,
     parameter int OFF_CYCLES = 15
 ) (
     input  logic clk,
@@ -110,9 +110,16 @@ module seq #(
 
                     ON: ;
 
+                    // An en already through the first synchroniser stage holds the bias
+                    // on for one more cycle and takes the short path, so a re-enable in
+                    // the count's last cycle never pulses bias_en off for a single cycle,
+                    // which the level shifters follow only part-way. en_meta has the
+                    // cycle less this gate's delay to settle before it is used.
                     STOP: begin
-                        state   <= OFF;
-                        bias_en <= 1'b0;
+                        if (!en_meta) begin
+                            state   <= OFF;
+                            bias_en <= 1'b0;
+                        end
                     end
 
                     default: begin

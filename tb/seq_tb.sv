@@ -9,6 +9,7 @@ module seq_tb;
     localparam int WAKE_LIMIT_CYCLES = 16;
     localparam int POWER_DOWN_LIMIT_CYCLES = 24;
     localparam int SETTLE_DOWN_CYCLES = 30;
+    localparam real READY_LIMIT_NS = 40.0;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -141,6 +142,41 @@ module seq_tb;
         end
     end
 
+    // ready within READY_LIMIT_NS of every rising en that stays high
+    real en_rise = 0.0;
+    real ready_max_ns = 0.0;
+    int en_rises = 0;
+    always @(posedge en) begin
+        en_rise = $realtime;
+        en_rises++;
+    end
+
+    always @(posedge en) begin : ready_bound
+        int rise;
+        rise = en_rises;
+        #(READY_LIMIT_NS);
+        if (rise == en_rises && en === 1'b1 && rst_n === 1'b1 && ready !== 1'b1)
+            fail($sformatf("no ready %0.1f ns after en rose", READY_LIMIT_NS));
+    end
+
+    always @(posedge ready) begin
+        if (rst_n === 1'b1 && en === 1'b1 && $realtime - en_rise > ready_max_ns)
+            ready_max_ns = $realtime - en_rise;
+    end
+
+    // bias_en off for one cycle is a pulse that the level shifters follow only part-way
+    int bias_low_cycles = 0;
+    int late_wakes = 0;
+    always @(negedge clk) begin
+        if (dut.u_seq.bias_en === 1'b0) begin
+            bias_low_cycles++;
+        end else begin
+            if (bias_low_cycles == 1 && rst_n === 1'b1) fail("bias_en off for a single cycle");
+            if (bias_low_cycles == 2 && rst_n === 1'b1) late_wakes++;
+            bias_low_cycles = 0;
+        end
+    end
+
     // every wake-up reaches ready
     int high_cycles = 0;
     always @(negedge clk) begin
@@ -205,6 +241,7 @@ module seq_tb;
     int timed_wakes = 0;
     int timed_rewakes = 0;
     int timed_power_downs = 0;
+    int held_falls = 0;
 
     task automatic expect_transition(input int key, input int delay, input string from);
         due_cycle[key] = cycle + delay;
@@ -273,7 +310,17 @@ module seq_tb;
 
             // An edge at cycle n acts on en_sync as sampled at cycle n - 1, so a change of
             // en_sync cancels only the transitions due after it.
+            // An edge that finds en_meta high holds bias_en for a cycle, so a fall of
+            // bias_en due at the cycle where en_sync rises is withheld, and one that comes
+            // anyway is the single-cycle pulse that the hold prevents.
             if (sampled.en_sync && !previous.en_sync) begin
+                if (previous.bias_en && !sampled.bias_en)
+                    fail($sformatf("bias_en fell at cycle %0d after en_sync fall, with en through the first synchroniser stage",
+                                   cycle - sync_cycle));
+                if (due_cycle[BIAS_FALL] == cycle) begin
+                    due_cycle[BIAS_FALL] = -1;
+                    held_falls++;
+                end
                 cancel(CLAMP_RISE);
                 cancel(READY_FALL);
                 cancel(CASCODE_FALL);
@@ -344,6 +391,7 @@ module seq_tb;
     endtask
 
     real phases[6] = '{0.0, 0.1, 1.0, 2.0, 3.0, 3.9};
+    real sweep_phases[14] = '{0.0, 0.05, 0.3, 0.6, 0.9, 1.2, 1.5, 1.95, 2.05, 2.5, 3.0, 3.5, 3.9, 3.95};
 
     initial begin
         cycles(3);
@@ -372,20 +420,25 @@ module seq_tb;
             end
         end
 
-        // en raised again at every cycle of the power-down count
-        for (int gap = 1; gap <= 20; gap++) begin
-            after_edge(1.6);
-            en = 1'b1;
-            cycles(20);
-            after_edge(2.4);
-            en = 1'b0;
-            cycles(gap);
-            #(gap % 2 == 0 ? 0.3 : 3.1);
-            en = 1'b1;
-            cycles(20);
-            after_edge(0.9);
-            en = 1'b0;
-            cycles(SETTLE_DOWN_CYCLES);
+        // en raised again at every cycle of the power-down count and a few past it, at
+        // every phase of the clock, after falls at two phases
+        for (int gap = 0; gap <= dut.u_seq.OFF_CYCLES + 8; gap++) begin
+            foreach (sweep_phases[i]) begin
+                for (int side = 0; side < 2; side++) begin
+                    after_edge(1.6);
+                    en = 1'b1;
+                    cycles(20);
+                    after_edge(side == 0 ? 0.1 : 2.4);
+                    en = 1'b0;
+                    cycles(gap);
+                    #(sweep_phases[i]);
+                    en = 1'b1;
+                    cycles(20);
+                    after_edge(0.9);
+                    en = 1'b0;
+                    cycles(SETTLE_DOWN_CYCLES);
+                end
+            end
         end
 
         // bursts of random length and phase
@@ -405,6 +458,8 @@ module seq_tb;
         if (dropped_release == 0) fail("en never fell in RELEASE");
         if (dropped_on == 0) fail("en never fell in ON");
         if (stop_rewakes == 0) fail("en never rose again in STOP");
+        if (held_falls == 0) fail("en never rose in the power-down count's last cycle");
+        if (late_wakes == 0) fail("en never rose just after the power-down count");
         $display("en fell in SETTLE %0d, CASCODE %0d, RELEASE %0d, ON %0d times; rose in STOP %0d times",
                  dropped_settle, dropped_cascode, dropped_release, dropped_on, stop_rewakes);
 
@@ -419,6 +474,9 @@ module seq_tb;
         if (timed_power_downs == 0) fail("no power-down dropped bias_en at its count");
         $display("counts met: ready in %0d wake-ups and %0d re-enables, bias_en off in %0d power-downs",
                  timed_wakes, timed_rewakes, timed_power_downs);
+        $display("bias_en held in the count's last cycle %0d times, on again two cycles after falling %0d times",
+                 held_falls, late_wakes);
+        $display("ready_max_ns = %0.3f", ready_max_ns);
 
         $display("failures = %0d", failures);
         $finish;
