@@ -11,8 +11,18 @@ vdrv vdd_drv 0 {vdd_core}
 
 .include $ROOT/benches/chiplet.inc
 
-* en high from 20.3 ns to 100.3 ns, then again from 112.3 ns after a 12 ns power-down
-ven en_src 0 pwl(0 {vdd_core} 20.3n {vdd_core} 20.35n 0 100.3n 0 100.35n {vdd_core} 112.3n {vdd_core} 112.35n 0)
+* en bursts
+* Every edge of en comes 0.2 ns after a rising clock edge (1 + 4k ns), the phase that
+* the synchroniser samples last, so each wake-up takes its longest. A fall just after
+* edge j ends the power-down count at edge j + 18, where bias_en falls unless en is back.
+*   first   from a long power-down, en at 21.2 ns
+*   rewake  12 ns after en fell, early in the count
+*   last2   in the count's second cycle from the end, which holds bias_en a cycle more
+*   last1   in its last cycle, too late for that: bias_en off two cycles, full wake-up
+ven en_src 0 pwl(0 {vdd_core} 21.2n {vdd_core} 21.25n 0 77.2n 0 77.25n {vdd_core}
++ 89.2n {vdd_core} 89.25n 0 125.2n 0 125.25n {vdd_core}
++ 189.2n {vdd_core} 189.25n 0 225.2n 0 225.25n {vdd_core}
++ 293.2n {vdd_core} 293.25n 0)
 xden en en_src vdd_drv 0 sg13g2_inv_1
 
 * 1 GHz tone, 0.2 Vpp across the matched input; the DC block starts discharged,
@@ -36,18 +46,23 @@ xnext ready_load ready vdd_drv 0 sg13g2_inv_1
 .control
 set num_threads=1
 * steps of at most 20 ps, 50 a tone period: the tone gain moves by 0.003 dB against 10 ps
-tran 2p 175n 0 20p
+tran 2p 343n 0 20p
 wrdata wake_out.txt v(out) v(in) v(en) v(ready)
+
+* time bias_en spends off in the last burst, which shows that the burst reached the cycle named
+meas tran last1_bias_off trig v(xdut.bias_en) val=0.5 td=250n fall=1 targ v(xdut.bias_en) val=0.5 td=250n rise=1
+let last1_bias_off_ns = last1_bias_off * 1e9
+echo last1_bias_off_ns = $&last1_bias_off_ns
 
 * vb and vterm when the cells first turn on, against their settled values
 meas tran t_release when v(xdut.clamp)={0.5*vdd_core} fall=1
 meas tran vb_release find v(xdut.xamp.xcore.vb) at=t_release
 meas tran vterm_release find v(xdut.xamp.xcore.vterm) at=t_release
-meas tran vb_settled avg v(xdut.xamp.xcore.vb) from=90n to=100n
-meas tran vterm_settled avg v(xdut.xamp.xcore.vterm) from=90n to=100n
+meas tran vb_settled avg v(xdut.xamp.xcore.vb) from=67n to=77n
+meas tran vterm_settled avg v(xdut.xamp.xcore.vterm) from=67n to=77n
 let vb_release_mv = 1e3 * (vb_release - vb_settled)
 let vterm_release_mv = 1e3 * (vterm_release - vterm_settled)
-let release_ns = t_release * 1e9 - 20.3
+let release_ns = t_release * 1e9 - 21.2
 echo release_ns = $&release_ns
 echo vb_release_mv = $&vb_release_mv
 echo vterm_release_mv = $&vterm_release_mv

@@ -63,3 +63,39 @@ def test_missing_signal_fails():
 
 def test_garbled_record_fails():
     assert wake.main([os.path.join(ROOT, "tests", "cases", "eye_garbled.dat")]) == 1
+
+
+def named(name, names):
+    return [os.path.join(ROOT, "tests", "cases", name), "--bursts", names]
+
+
+def printed_figures(capsys):
+    return {key: float(value) for key, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_named_bursts_print_each_and_the_worst(capsys):
+    assert wake.main(named("wake_four_bursts.dat", "first,second,third,fourth")) == 0
+    printed = printed_figures(capsys)
+    assert printed["second_wake_ns"] == pytest.approx(12.43, abs=1.0)
+    assert printed["third_ready_ns"] == pytest.approx(38.0, abs=0.1)
+    assert printed["wake_max_ns"] == pytest.approx(36.86, abs=1.0)
+    assert printed["ready_max_ns"] == pytest.approx(38.0, abs=0.1)
+    assert printed["ready_margin_min_ns"] == pytest.approx(38.0 - 36.86, abs=1.0)
+    # 0.8 of the others' swing, 3.5 time constants settled at ready
+    assert printed["tone_gain_min_db"] == pytest.approx(9.54 - 1.94 - 0.27, abs=0.1)
+
+
+def test_worst_found_first_and_last(capsys):
+    assert wake.main(named("wake_four_bursts_swapped.dat", "a,b,c,d")) == 0
+    printed = printed_figures(capsys)
+    assert printed["wake_max_ns"] == pytest.approx(36.86, abs=1.0)
+    assert printed["ready_max_ns"] == pytest.approx(38.0, abs=0.1)
+    assert printed["ready_margin_min_ns"] == pytest.approx(38.0 - 36.86, abs=1.0)
+    assert printed["tone_gain_min_db"] == pytest.approx(9.54 - 1.94 - 0.27, abs=0.1)
+    assert printed["a_wake_ns"] > printed["d_wake_ns"]
+
+
+def test_named_bursts_must_match_the_record():
+    assert wake.main(named("wake_four_bursts.dat", "first,second,third")) == 1
+    assert wake.main(named("wake_four_bursts.dat", "first,second,third,fourth,fifth")) == 1

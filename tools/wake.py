@@ -14,6 +14,9 @@ from eye import EyeError, read_columns
 SETTLED_WINDOWS = 5
 # the first burst's figures, then those of a burst that follows a short power-down
 PREFIXES = ("", "rewake_")
+# the worst of each figure over named bursts
+WORST = (("wake_max_ns", "wake_ns", max), ("ready_max_ns", "ready_ns", max),
+         ("ready_margin_min_ns", "ready_margin_ns", min), ("tone_gain_min_db", "tone_gain_db", min))
 
 
 class WakeError(Exception):
@@ -93,24 +96,39 @@ def measure(time, out, inp, en, ready, tone):
     return bursts
 
 
+def worst(bursts):
+    """The worst of each figure over every burst."""
+    return {name: pick(figures[key] for figures in bursts) for name, key, pick in WORST}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("wrdata", help="v(out) v(in) v(en) v(ready), written by wrdata")
     parser.add_argument("--tone", type=float, default=1e9, help="tone frequency in Hz")
+    parser.add_argument("--bursts", help="comma-separated names of every burst in the record, in order "
+                        "(an empty name prints that burst's figures unprefixed); the worst over them all "
+                        "is printed under the names of WORST")
     args = parser.parse_args(argv)
+    names = args.bursts.split(",") if args.bursts else None
     try:
         time, values = read_columns(args.wrdata)
         if values.shape[1] != 4:
             raise WakeError(f"{args.wrdata}: expected four signals, found {values.shape[1]}")
         bursts = measure(time, *values.T, args.tone)
-        if len(bursts) > len(PREFIXES):
+        if names is not None and len(bursts) != len(names):
+            raise WakeError(f"{len(bursts)} bursts in the record, {len(names)} named")
+        if names is None and len(bursts) > len(PREFIXES):
             raise WakeError(f"{len(bursts)} bursts; the record may hold {len(PREFIXES)} at most")
     except (EyeError, WakeError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
-    for prefix, figures in zip(PREFIXES, bursts):
+    prefixes = PREFIXES if names is None else [name + "_" if name else "" for name in names]
+    for prefix, figures in zip(prefixes, bursts):
         for name, value in figures.items():
             print(f"{prefix}{name} = {value:.6g}")
+    if names is not None:
+        for name, value in worst(bursts).items():
+            print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -111,6 +111,30 @@ def wake_record(name, envelope, ready_at, signals=4, second=None):
             handle.write(" ".join(f"{t:.5e} {column[index]:.5e}" for column in columns) + "\n")
 
 
+def bursts_record(name, bursts, end):
+    """Like wake_record, with one burst a tuple (en_on, en_off, ready_at, start,
+    tau, scale): the output swing rises from start with time constant tau to
+    scale times 0.6 Vpp while en is high, and ready is high from ready_at until
+    1 ns after en falls."""
+    time = np.arange(0.0, end, 50e-12)
+    tone = np.sin(2 * np.pi * 1e9 * time + 0.3)
+    envelope = np.zeros_like(time)
+    en = np.zeros_like(time)
+    ready = np.zeros_like(time)
+    for en_on, en_off, ready_at, start, tau, scale in bursts:
+        inside = (time >= en_on) & (time < en_off + 1e-9)
+        envelope = np.where(inside, scale * rising(time, start, tau), envelope)
+        en = np.where((time >= en_on) & (time < en_off), 1.2, en)
+        ready = np.where((time >= ready_at) & (time < en_off + 1e-9), 1.2, ready)
+    out = 2.0 + 0.3 * envelope * tone
+    inp = 0.9 + 0.1 * tone
+    path = os.path.join(HERE, name)
+    with open(path, "w") as handle:
+        handle.write(HEADER)
+        for index, t in enumerate(time):
+            handle.write(" ".join(f"{t:.5e} {column[index]:.5e}" for column in (out, inp, en, ready)) + "\n")
+
+
 def rising(time, start=30e-9, tau=3e-9):
     return np.where(time < start, 0.0, 1.0 - np.exp(-np.maximum(time - start, 0.0) / tau))
 
@@ -126,6 +150,15 @@ def main():
     again = lambda time: np.where(time < 66e-9, rising(time), rising(time, start=85e-9, tau=2e-9))
     wake_record("wake_two_bursts.dat", again, ready_at=40e-9, second=(77e-9, 95e-9))
     wake_record("wake_three_signals.dat", rising, ready_at=40e-9, signals=3)
+    # four bursts, each within 1 dB 2.216 tau after its start: 26.65, 12.43, 36.86 and
+    # 14.43 ns after en; ready 30, 15, 38 and 30 ns after en; the second 1.94 dB low
+    four = [(10e-9, 60e-9, 40e-9, 30e-9, 3e-9, 1.0), (70e-9, 120e-9, 85e-9, 78e-9, 2e-9, 0.8),
+            (130e-9, 180e-9, 168e-9, 158e-9, 4e-9, 1.0), (190e-9, 260e-9, 220e-9, 200e-9, 2e-9, 1.0)]
+    bursts_record("wake_four_bursts.dat", four, 260e-9)
+    # the same bursts' shapes in another order, so that the worst come first and last
+    swapped = [(10e-9, 60e-9, 48e-9, 38e-9, 4e-9, 1.0), (70e-9, 120e-9, 100e-9, 90e-9, 3e-9, 1.0),
+               (130e-9, 180e-9, 145e-9, 138e-9, 2e-9, 1.0), (190e-9, 260e-9, 205e-9, 198e-9, 2e-9, 0.8)]
+    bursts_record("wake_four_bursts_swapped.dat", swapped, 260e-9)
 
     # two periods of the pattern, so that every pattern is seen after the skip and the latency search
     bits = prbs7(127) * 2
