@@ -124,8 +124,19 @@ S21 ripple at the locked corners, three attempts
    while the lines stand about 4.5 % low, and at ff the reverse. That is about 11 % between
    them, or 0.9 dB between the low and the high end of the band, before any ripple of its
    own. The terminations are at the least spread that rppd allows, and the lines'
-   capacitance is the HBTs' and the MIMs', both 9 to 10 %. The row stands in
-   ``signoff/pending`` with its best figures, 1.05 dB at ff_hot and 1.04 dB at ss_cold.
+   capacitance is the HBTs' and the MIMs', both 9 to 10 %.
+
+   No fourth route was found without a trim. Every resistor of the kit goes high at the
+   wcs corner with the MIMs (rppd 260 to 286, rsil 7 to 7.98, rhigh 1360 to 1700 ohm/sq,
+   the kit's corner library), so no termination can be made to move against them. Peaking
+   in the cells does not track the lines either: MIMs across Q1's four emitter resistors,
+   on the schematic, lifted S21 at 35 GHz by 0.21 dB at ss_cold and 0.36 dB at ff_hot with
+   10 um plates, and by 0.98 and 1.24 dB with 20 um plates (design review, fourth review,
+   E2), because the boost follows the cells' current, which is highest at ff, so it widens
+   the spread between the extremes instead of closing it. A termination trimmed once at
+   test would be the route below 1 dB. The row carries ``out_of_reach`` with the three
+   attempts in ``signoff/pulda.toml`` and stands in ``signoff/pending`` with its best
+   figures, 1.05 dB at ff_hot and 1.04 dB at ss_cold.
 
 Parallel HBTs merged by the extraction
    The first split of Q1, four devices of Nx = 2 on one emitter resistor, came back from
@@ -289,6 +300,30 @@ en back during the power-down count
    to gain. A rising en in STOP now goes straight to CASCODE with the bias still on; the
    second burst of the wake bench is within 1 dB 18 to 19 ns after en (wake, five corners,
    schematic).
+
+en back in the power-down count's last cycle
+   The wake bench with its second burst moved into the last cycles of the power-down count
+   (61.0 to 62.0 ns after en fell) took the beta helper ``xqh`` to 1.493 V at tt and 1.596 V
+   at ss with wcs HBTs, bcs passives, 0 C and 2.625 V, and ready to 40.0 to 40.8 ns after
+   en. The synchroniser's two cycles let an en that rose in the count's last cycles reach
+   the state machine only after the count had dropped bias_en, so bias_en went low for one
+   cycle and a full wake-up followed. In one cycle the bias_en shifter brings en_hv down
+   but en_hv_n only to 1.1 V: the PTAT mirror, and with it the replica's supply, turned off
+   while the lowered rail's header stayed on. The replica then pulled n and vb down while
+   vlow rose towards vcc, and its clamp to vterm, which stays up on the input line's charge,
+   could not hold the helper (copies of the wake run with the bias nodes saved, extracted
+   core). With bias_en off for two or more cycles both shifter outputs finish their swing,
+   and the same copies gave 1.38 V at most at that crossing. Ready itself came 36 to 40 ns
+   after en on every wake-up, by the clock phase, before the shifters' and inverters' delays.
+
+   The end of the count now also looks at the synchroniser's first stage: an en already
+   through it keeps bias_en up for one more cycle and takes the short path, so a re-enable
+   in the count's last cycle never pulses the bias, and one that comes later finds bias_en
+   off for at least two cycles. The ready count is one cycle, not two, so ready comes 32 to
+   36 ns after en in logic. The wake bench now sends every en 0.2 ns after the clock edge
+   that samples it last, and carries two more bursts, back in the count's second-to-last
+   and last cycles; the sequencer bench sweeps the re-enable over every cycle of the count
+   and eight past it at fourteen clock phases.
 
 Benches and measurements
 ------------------------
