@@ -30,8 +30,8 @@ mc: rtl gds
 	signoff sim $(CONFIG) sparam --corner tt --samples 20 --out build/mc
 
 # drawn core: the kit's HBT PCells, one Magic script a block, resistor markers, the whole
-# core from the blocks' GDS, then sign-off
-gds: $(LAYOUT:%=build/layout/%.gds) build/layout/core.gds
+# core from the blocks' GDS, its LEF abstract, then sign-off
+gds: $(LAYOUT:%=build/layout/%.gds) build/layout/core.gds build/layout/core.lef
 
 layout: gds
 	signoff run signoff/blocks.toml
@@ -50,6 +50,9 @@ build/layout/%.gds: layout/%.tcl layout/metal.tcl layout/extblock.py build/layou
 build/layout/core.gds: layout/core.tcl layout/metal.tcl $(BLOCKS:%=build/layout/%.gds)
 	$(MAGIC) layout/core.tcl </dev/null >build/layout/core.log 2>&1
 	test -s $@
+
+build/layout/core.lef: build/layout/core.gds layout/lef.py cells/core.sp
+	$(PYTHON_EXE) layout/lef.py build/layout/core.gds cells/core.sp $@
 
 # the real-number model, fitted to its own transistor runs at typical
 model: rtl gds
