@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the LEF abstract of a drawn block from its GDS: outline, pins and obstructions.
-
-A pin is each label in the top cell together with the pin shape (datatype 2) under it, and
-every port of the schematic's subcircuit must have one. The obstructions are the rest of the
-metal, layer by layer, so that the empty bands of the floor plan stay open to the level above.
-
-usage: lef.py GDS SCHEMATIC LEF
-"""
+"""Writes the LEF abstract of a drawn block from its GDS and its schematic's port list."""
 
 import sys
 
@@ -70,7 +63,8 @@ def check_layers(layout):
 
 
 def find_pins(layout, cell):
-    """Pin rectangles by port name: (layer name, box) pairs."""
+    """Pin rectangles by port name, (layer name, box) pairs: each label in the top cell and
+    the one pin shape (datatype 2) under it."""
     pins = {}
     for name, number in METALS:
         text = layout.find_layer(number, TEXT)
@@ -147,7 +141,8 @@ def write_lef(gds, schematic, path):
             lines += [f"      LAYER {layer} ;", f"        {rect(box, layout)}"]
         lines += ["    END", f"  END {port}"]
 
-    # obstructions: the metal less its pins, cut into rectangles
+    # Obstructions are the metal itself less the pins, not the whole outline, so that the
+    # empty parts of the floor plan stay open to the level above.
     lines.append("  OBS")
     for name, number in METALS:
         metal = metal_region(layout, cell, number)
@@ -173,7 +168,7 @@ def write_lef(gds, schematic, path):
 
 def main(argv):
     if len(argv) != 4:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        print("usage: lef.py GDS SCHEMATIC LEF", file=sys.stderr)
         return 2
     try:
         name, count = write_lef(*argv[1:])
