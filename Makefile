@@ -9,7 +9,7 @@ BLOCKS := termination back_termination gain_cell bias power_down
 LAYOUT := $(BLOCKS)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typ corners mc test rtl plots clean layout gds model model_params seq flow noise datasheet
+.PHONY: all typ corners mc test rtl plots clean layout gds model model_params seq flow noise lowfreq eye_runs datasheet
 
 all: typ
 
@@ -73,6 +73,15 @@ flow:
 # noise figure and output noise density at the five corners
 noise: rtl gds
 	signoff sim $(CONFIG) noise --corner tt,$(CORNERS) --samples 0 --out build/noise
+
+# the input's low-frequency corner against the driver's DC block, at typical
+lowfreq: rtl gds
+	signoff sim $(CONFIG) lowfreq --corner tt --samples 0 --out build/lowfreq
+
+# the eye with a 66-bit run of each level beside the PRBS7 eye, at typical and at ss_hot,
+# where the PRBS7 eye is smallest
+eye_runs: rtl gds
+	signoff sim $(CONFIG) eye eye_runs --corner tt,ss_hot --samples 0 -j 2 --out build/eye_runs
 
 # the datasheet's curves and tables, from a whole sign-off run and from make noise
 plots: gds noise

@@ -1,3 +1,4 @@
+import itertools
 import os
 import subprocess
 import sys
@@ -61,6 +62,32 @@ def test_closed_eye_reads_negative(name, opening, sign):
 def test_one_under_the_mean_is_still_a_one(sign):
     # sorted by level instead of by the bit sent, this eye would read 0.29 V
     assert height("eye_one_under_mean_011.dat", sign) == pytest.approx(0.11, abs=0.002)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_long_runs_through_a_dc_block(sign):
+    # 66-bit runs of each level droop through a 3 ns DC block; opening from make_cases.py
+    assert height("eye_runs_dc_block.dat", sign) == pytest.approx(0.2545, abs=0.002)
+
+
+def test_long_run_pattern_holds_one_66_bit_run_of_each_level():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import make_prbs
+
+    bits = make_prbs.long_runs()
+    starts, lengths, index = {}, [], 0
+    for bit, group in itertools.groupby(bits):
+        length = len(list(group))
+        if length == 66:
+            starts[bit] = index
+        lengths.append(length)
+        index += length
+    assert sorted(lengths)[-3:] == [7, 66, 66]
+    assert set(starts) == {0, 1}
+
+    # both after the bench's 3.2 ns skip, and a PRBS7 period after the last
+    assert min(starts.values()) >= 3.2e-9 / make_prbs.UI
+    assert len(bits) - max(starts.values()) - 66 >= 127
 
 
 def test_opening_scales_with_amplitude():

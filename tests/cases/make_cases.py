@@ -80,6 +80,22 @@ def settling(bits, amplitude, tau, offset=0.0, base=0.0):
     return time, base + at(np.maximum(time, offset)), best
 
 
+def dc_block(bits, amplitude, tau):
+    """Bit levels of an NRZ of +-amplitude through a first-order high-pass of time constant
+    tau, each bit held at its level at the bit's start, and the true opening, the lowest
+    one less the highest zero."""
+    decay = np.exp(-UI / tau)
+    baseline = 0.0
+    levels = []
+    for bit in bits:
+        target = amplitude if bit else -amplitude
+        levels.append(target - baseline)
+        baseline = target + (baseline - target) * decay
+    ones = [level for level, bit in zip(levels, bits) if bit]
+    zeros = [level for level, bit in zip(levels, bits) if not bit]
+    return levels, min(ones) - max(zeros)
+
+
 def write(name, time, value, reference):
     """An output beside the input that was sent, as wrdata writes two signals."""
     path = os.path.join(HERE, name)
@@ -158,6 +174,15 @@ def main():
     levels = [0.2 if bit else -0.2 for bit in bits]
     write("eye_slow_rise_040.dat", *nrz(levels, 18e-12, 6e-12, offset=7.7e-12), sent)
     write("eye_slow_fall_040.dat", *nrz(levels, 6e-12, 18e-12, offset=7.7e-12), sent)
+
+    # PRBS7 with a 66-bit run of ones and one of zeros, each between bits of the other
+    # level, through a 3 ns DC block
+    pattern = prbs7(254)
+    runs = pattern[:23] + [1] * 66 + pattern[23:152] + [0] * 66 + pattern[152:196]
+    _, runs_sent = nrz([0.1 if bit else -0.1 for bit in runs], 8e-12, 8e-12, base=0.9)
+    wander, opening = dc_block(runs, 0.2, 3e-9)
+    print(f"eye_runs_dc_block.dat: true opening {opening:.4f} V")
+    write("eye_runs_dc_block.dat", *nrz(wander, 8e-12, 8e-12, offset=4e-12, base=2.0), runs_sent)
 
     # garbled: a text line inside the data, and a record running backwards
     time, value = nrz(levels, 8e-12, 8e-12)
