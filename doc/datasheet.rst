@@ -128,12 +128,84 @@ because ngspice's devices are silent in a transient. ``eye_noise_v`` is an estim
 opening that this noise would leave: ``eye_v`` less 14.06 times the rms output noise from
 100 MHz to 100 GHz (7.03 sigma on each side, a bit error ratio of 1e-12).
 
+Input coupling and long runs
+----------------------------
+
+The driver couples the input through its own DC block (30 pF in the operating conditions).
+With the 50 ohm source and the macro's 50 ohm input termination around it, the block makes
+a high-pass whose -3 dB corner lies near 1/(2 pi x 100 ohm x C). The table gives the corner
+of the whole macro for a few blocks, taken from the source's open-circuit voltage to the
+modulator's terminals, 3 dB below the gain at 1 GHz behind a 1 uF block (``lowfreq`` bench
+at tt, ``make lowfreq``, extracted core). That reference gain, 6.81 dB, is the sparam
+bench's 12.83 dB of S21 at 1 GHz less the 6.02 dB of the matched source.
+
+=========  ================  ======================
+DC block   -3 dB corner      1/(2 pi x 100 ohm x C)
+=========  ================  ======================
+10 pF      161.3 MHz         159.2 MHz
+30 pF      54.3 MHz          53.1 MHz
+100 pF     16.19 MHz         15.92 MHz
+300 pF     5.42 MHz          5.31 MHz
+=========  ================  ======================
+
+At 30 pF the block's time constant is 3 ns, or 120 unit intervals, so a long run of equal
+bits droops noticeably, which the PRBS7 eye (7 equal bits at most) does not show. The
+``eye_runs`` bench is the eye bench with another pattern: PRBS7 holding one 66-bit run of
+ones and, about two periods later, one 66-bit run of zeros, each between bits of the other
+level and both after the 3.2 ns that the measurement leaves out. We take 66 bits because
+64b/66b coding's sync header forces a transition at least every 66 bits while its
+scrambler can turn a payload into 64 equal bits, so no longer run reaches the macro from
+such a link. ``make eye_runs`` runs both benches at tt and at ss_hot, the corner of the
+smallest PRBS7 eye, and ``tools/eye.py`` measures both the same way.
+
+=======================================  ========  ========
+Eye opening, 40 Gbit/s                   tt        ss_hot
+=======================================  ========  ========
+PRBS7 (eye)                              0.785 V   0.684 V
+PRBS7 with 66-bit runs (eye_runs)        0.509 V   0.438 V
+Highest HBT VCE with the runs            1.29 V    1.30 V
+=======================================  ========  ========
+
+The runs close the eye by 35 % at tt and 36 % at ss_hot. The opening stays above the
+0.35 V that the eye row asks of PRBS7, with 0.09 V to spare at ss_hot.
+
 S-parameter files
 -----------------
 
 Every sign-off run writes a Touchstone file of the amplifier at each corner and mismatch
 sample, ``build/signoff/pulda/spec/sparam/CORNER/pulda.s2p`` (50 ohm, real and imaginary
 parts), for system simulation of the modulator segment. They are not committed.
+
+Layout abstract
+---------------
+
+``make gds`` writes the core's LEF abstract, ``build/layout/core.lef``, from the drawn GDS
+with ``layout/lef.py``, for the chiplet's floor plan. It holds the outline as a CLASS BLOCK
+of 734.8 by 224.07 um, each of the 17 ports as a pin on the metal where the core's edge
+carries it, and the rest of the metal as obstructions layer by layer. The area below the
+gain cells and left of the input termination's decoupling capacitors (x below 268.1 um,
+y below 179.23 um) holds nothing drawn and no obstruction, so the input line's inductors
+can be placed there. The lef check of ``signoff run signoff/core.toml`` holds the abstract
+to the layout: its size, every pin on its own net's metal, and every piece of metal under a
+pin or an obstruction. The abstract is a build product and is not committed.
+
+===========  =========  ===========================================  ===========
+Pin          Layer      Place (um, lower left)                       Size (um)
+===========  =========  ===========================================  ===========
+it1 to it4   TopMetal1  bottom edge of the row, y 179.23; x 49.5,    6.0 x 1.0
+                        124.5, 199.5 and 274.5
+iend         Metal3     bottom edge of the row, x 349.06, y 179.23   2.0 x 1.0
+ot1 to ot4   Metal3     top edge, y 223.07; x 76.8, 151.8, 226.8     6.4 x 1.0
+                        and 301.8
+oend         Metal2     top edge, x 1.2, y 223.57                    15.6 x 0.5
+vcc          TopMetal2  left edge, x 0, y 187.23                     2.0 x 5.0
+gnd          TopMetal2  top edge, x 390.8, y 222.07                  6.6 x 2.0
+vdd_core     Metal4     top edge, x 420.2, y 223.07                  2.0 x 1.0
+start        Metal4     top edge, x 416.0, y 223.07                  0.6 x 1.0
+clamp        Metal4     top edge, x 417.4, y 223.07                  0.6 x 1.0
+bias_en      Metal4     top edge, x 418.8, y 223.07                  0.6 x 1.0
+cascode      Metal4     top edge, x 649.7, y 223.07                  0.6 x 1.0
+===========  =========  ===========================================  ===========
 
 Model
 -----
