@@ -185,6 +185,59 @@ MIM area
    The 10 pF vcasr capacitor, one 82 um square, is over the kit's largest MIM (5625 um2,
    DRC). It is two 58 um squares.
 
+Supply rejection
+   A small signal on vcc reaches the modulator (out less vcc) at -29.4 dB at 1 MHz,
+   -8.8 dB at 100 MHz, -14.9 dB at 1 GHz and -0.6 dB at 40 GHz at tt, and at -7.4 to
+   -10.3 dB at 100 MHz over the five corners (supply bench, extracted core). We split it on
+   copies of the tt run, holding vb, vterm and vcas with ideal 1 F capacitors to ground and
+   moving parts of the bias block onto a quiet copy of vcc. Four paths set it.
+
+   - Below about 20 MHz the bias current follows vcc. The loop holds the replica's
+     collector node n, so the drain-source voltage of its PMOS source xmpr follows vcc one
+     for one. At 1 MHz the replica's current moves by 7.9 % a volt, the PTAT core's by
+     1.9 %, and the cells follow the replica (7.5 %). With the PTAT core and every PMOS on
+     its gate g on a quiet vcc, the figure falls to -54 dB at 1 MHz and -35 dB at 10 MHz.
+   - From about 10 MHz to 1 GHz the gate g lags vcc. It sees its devices' capacitance to
+     ground against the 1/gm of the diode xmp1, and the 13 units of xmpr turn the lag into
+     current at n. vb and vterm follow n through their followers (-19.6 and -21.7 dB at
+     100 MHz), and the cells amplify what reaches their bases. An ideal 100 pF from g to
+     vcc takes 10 MHz to -29.8 dB and 100 MHz to -24.1 dB. Near 1 GHz n also couples to vcc
+     directly: moving its 82 fF of wiring to vcc over to ground gives -21.1 dB at 1 GHz,
+     but -11.5 dB instead of -16.4 dB at 10 GHz, where the rails' share partly cancels the
+     output line's.
+   - vcas follows vcc within 1 dB up to 10 MHz by design, since vcasr is vcc less a PTAT
+     drop. Through Q1's collector-emitter voltage it gives -31 dB at 1 MHz with vb and
+     vterm held; with them free the replica, which shares vcas, takes most of it out.
+   - Above a few GHz the output line's capacitance to ground turns the 25 ohm of load and
+     back-termination into a divider from vcc. With all three rails held, the figure is
+     -9.3 dB at 10 GHz and -0.8 dB at 40 GHz, so near the line's cut-off the modulator sees
+     vcc's ripple nearly whole, and only decoupling at the pins helps.
+
+   From gnd, with the driver returned to the chiplet's ground, the difference between the
+   two grounds enters as input signal: +7.0 dB at 100 MHz at tt. With the driver on the
+   macro's gnd it is -8.3 dB, close to the vcc figure.
+
+   Three attempts to raise vb's and vterm's rejection were made, each on copies of the tt
+   runs with the part added to the extraction. None holds the wake-up or the loop's damping,
+   so the bias block is unchanged.
+
+   1. A capacitor from g to vcc, as the vterm buffer's mirror has on tgate. 0.3 pF took
+      100 MHz from -8.8 to -10.3 dB, but the first burst's tone gain fell from 12.43 to
+      12.36 dB, because the PTAT core was still settling at the end of the burst (the
+      second burst, with the bias already on, read 12.435 dB as before). With 1 pF
+      (-13.1 dB) vb was 88 mV short at the cells' release, the tone came within 1 dB at
+      46 ns and an HBT saw 1.73 V. With 3 pF (-17.4 dB at 100 MHz, -12.6 dB at 1 GHz) the
+      first burst lost its gain (wake, tt). The start pulse and the core's own current
+      charge g, and any capacitance there slows the wake-up.
+   2. The replica loop's Miller capacitor from 1.5 to 1.0 pF, for more loop gain from 10 to
+      100 MHz: -8.5 dB at 100 MHz, and 12.5 % of undershoot against 10.4 % (loop, tt). The
+      loop's bandwidth is not what limits.
+   3. g's wiring capacitance to every net but vcc taken out, the most that a new drawing of
+      its trunk could give: -10.3 dB at 100 MHz.
+
+   A cascode on xmpr would remove the first path, but at ss_cold n sits 0.59 V under vcc
+   against a gate drive of 1.08 V, which leaves no room for one.
+
 Power-down and wake-up
 ----------------------
 
