@@ -9,7 +9,7 @@ BLOCKS := termination back_termination gain_cell bias power_down
 LAYOUT := $(BLOCKS)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typ corners mc test rtl plots clean layout gds model model_params seq flow noise datasheet
+.PHONY: all typ corners mc test rtl plots clean layout gds model model_params seq flow noise supply datasheet
 
 all: typ
 
@@ -71,14 +71,19 @@ flow:
 noise: rtl gds
 	signoff sim $(CONFIG) noise --corner tt,$(CORNERS) --samples 0 --out build/noise
 
-# the datasheet's curves and tables, from a whole sign-off run and from make noise
-plots: gds noise
+# rejection from vcc and gnd to the modulator at the five corners
+supply: rtl gds
+	signoff sim $(CONFIG) supply -j 2 --corner tt,$(CORNERS) --samples 0 --out build/supply
+
+# the datasheet's curves and tables, from a whole sign-off run, make noise and make supply
+plots: gds noise supply
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) doc/plots.py --noise-runs build/noise/spec --noise-source "make noise"
+	$(PYTHON) doc/plots.py --noise-runs build/noise/spec --noise-source "make noise" \
+		--supply-runs build/supply/spec --supply-source "make supply"
 	$(PYTHON_EXE) layout/render.py
 
 datasheet: plots
-	$(PYTHON) doc/results.py --noise-runs build/noise/spec
+	$(PYTHON) doc/results.py --noise-runs build/noise/spec --supply-runs build/supply/spec
 
 test:
 	$(PYTHON) -m pytest -q tests

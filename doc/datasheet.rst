@@ -10,12 +10,12 @@ current, and a small sequencer on the chiplet's 250 MHz clock takes the macro in
 of power-down between link bursts.
 
 Every figure below names the run that made it. The results come from a clean-clone run
-of ``.ci/run``, which runs ``signoff run`` on each configuration, and the noise from
-``make noise``. "Extracted core" means that the whole drawn core (four gain cells, both
-terminations, bias and power-down network, and the wiring between them) was simulated from
-its layout's extraction (capacitance only), with the lines and the kit's standard cells as
-schematic. "Model" figures come from the real-number SystemVerilog model, fitted at each
-corner to its own transistor runs.
+of ``.ci/run``, which runs ``signoff run`` on each configuration, the noise from
+``make noise`` and the supply rejection from ``make supply``. "Extracted core" means that
+the whole drawn core (four gain cells, both terminations, bias and power-down network, and
+the wiring between them) was simulated from its layout's extraction (capacitance only),
+with the lines and the kit's standard cells as schematic. "Model" figures come from the
+real-number SystemVerilog model, fitted at each corner to its own transistor runs.
 
 Ports
 -----
@@ -128,6 +128,48 @@ because ngspice's devices are silent in a transient. ``eye_noise_v`` is an estim
 opening that this noise would leave: ``eye_v`` less 14.06 times the rms output noise from
 100 MHz to 100 GHz (7.03 sigma on each side, a bit error ratio of 1e-12).
 
+Supply rejection
+----------------
+
+The modulator's 50 ohm returns to vcc, so any ripple on vcc that the output node does not
+follow appears across the modulator. The ``supply`` bench puts a small AC signal on vcc,
+and then on gnd, with the amplifier enabled, the input quiet behind the driver's 50 ohm and
+30 pF, and the modulator returned to vcc. It prints the gain from each to the modulator's
+terminals (out less vcc) from 1 MHz to 40 GHz. ngspice ties the macro's gnd to its own
+ground node, so the bench moves every other source and return by the opposite amount
+instead (vcc, vdd_core, the drivers' rail that stands for vdd_seq, and the driver's
+return), which in a linear run is the same thing.
+
+The bench drives vcc and gnd from ideal sources at the macro's pins. Its figures are
+therefore the gain from whatever ripple is left between the pins, and the macro relies on
+the chiplet's decoupling to keep that small: it holds no capacitor of its own between vcc
+and gnd, only device and wiring capacitance. For example, 10 mV of ripple between vcc and
+gnd at 100 MHz puts about 3.6 mV across the modulator at tt, and the same ripple near
+40 GHz about 9 mV.
+
+.. figure:: supply.png
+
+   Gain from vcc and from gnd to the modulator's terminals at the five corners (extracted
+   core, ``make supply``, supply).
+
+Figures of the ``supply`` bench at each corner (extracted core, ``make supply``):
+
+.. include:: results_supply.rst
+
+Below about 20 MHz the figure is set by the bias current, which follows vcc through the
+replica's PMOS mirror. From 20 MHz to about 1 GHz vb and vterm follow vcc (about -20 dB at
+100 MHz), because the mirror's gate lags vcc and the replica loop's node takes the
+difference, and the cells amplify what reaches their bases. Above a few GHz the output
+line's capacitance to ground turns the 25 ohm of load and back-termination into a divider
+from vcc, so near the line's cut-off the modulator sees the ripple on vcc nearly whole
+(design failures, "Supply rejection").
+
+From gnd the driver's return matters most. When the driver returns to the chiplet's
+ground, any difference between that ground and the macro's gnd is input signal, and it
+reaches the modulator with 4.5 to 9 dB of gain from 100 MHz to 10 GHz over the corners.
+With the driver returned to the macro's gnd, the figure from gnd is close to the one from
+vcc (last table), so the driver should return to the macro's gnd pin.
+
 S-parameter files
 -----------------
 
@@ -170,6 +212,12 @@ Not run or not met
   capacitance apart; three attempts left the slow and fast extremes adding to about
   2.05 dB (design failures, "S21 ripple at the locked corners"). It stands in
   ``signoff/pending``.
+- Supply rejection has no row. The specification gives it no limit, and near the output
+  line's cut-off the figure from vcc is within 1 dB of 0 dB at every corner, whatever the
+  bias does. Three attempts to raise the bias rails' rejection cost wake-up time or the
+  loop's damping, and the bias is unchanged (design failures, "Supply rejection"). The
+  figures assume ideal vcc and gnd at the pins, and the gnd case is run by moving every
+  other source instead of gnd itself.
 - The core is drawn whole, but the lines' inductors and output pads are lumped models
   outside it, extraction is of capacitance only, and the kit's standard cells (the
   sequencer's clock gate and inverters) are simulated from their SPICE netlists. No DRC or

@@ -128,6 +128,33 @@ def noise(runs, source):
     save(figure, "noise.png")
 
 
+def supply(runs, source):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=90, sharey=True)
+    for corner in CORNERS:
+        freq, (vcc, _, _, _) = record(runs, "supply", corner, "supply_vcc.txt", 4)
+        axes[0].semilogx(freq / 1e9, vcc, label=corner, linewidth=1)
+        freq, (gnd,) = record(runs, "supply", corner, "supply_gnd.txt", 1)
+        axes[1].semilogx(freq / 1e9, gnd, label=corner, linewidth=1)
+    freq, (local,) = record(runs, "supply", "tt", "supply_gnd_local.txt", 1)
+    axes[1].semilogx(freq / 1e9, local, color="k", linestyle="--", linewidth=0.8,
+                     label="tt, driver on the macro's gnd")
+    axes[0].set_title("from vcc", fontsize=9)
+    axes[1].set_title("from gnd, driver on the chiplet's ground", fontsize=9)
+    axes[0].set_ylabel("out less vcc (dB)")
+    for axis in axes:
+        axis.set_xlabel("frequency (GHz)")
+        axis.set_xlim(1e-3, 40)
+        axis.set_ylim(-40, 15)
+        axis.grid(True, which="both", alpha=0.3)
+    axes[0].legend(loc="upper left", fontsize=8)
+    axes[1].legend(handles=axes[1].lines[-1:], loc="lower right", fontsize=8)
+    figure.suptitle(f"Supply and ground to the modulator, extracted core ({source}, supply)", fontsize=10)
+    save(figure, "supply.png")
+
+
+PLOTS = ("sparam", "eye", "wake", "noise", "supply")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=os.path.join(ROOT, "build", "signoff", "pulda", "spec"),
@@ -136,12 +163,22 @@ def main(argv=None):
                         help="the run, as the plots' titles name it")
     parser.add_argument("--noise-runs", help="spec folder of the noise bench's runs, if not the same")
     parser.add_argument("--noise-source", help="the noise runs, as the plot's title names them")
+    parser.add_argument("--supply-runs", help="spec folder of the supply bench's runs, if not the same")
+    parser.add_argument("--supply-source", help="the supply runs, as the plot's title names them")
+    parser.add_argument("--plot", action="append", choices=PLOTS, help="draw only this plot (repeatable)")
     args = parser.parse_args(argv)
+    chosen = args.plot or PLOTS
     try:
-        sparam(args.runs, args.source)
-        eye(args.runs, args.source)
-        wake(args.runs, args.source)
-        noise(args.noise_runs or args.runs, args.noise_source or args.source)
+        if "sparam" in chosen:
+            sparam(args.runs, args.source)
+        if "eye" in chosen:
+            eye(args.runs, args.source)
+        if "wake" in chosen:
+            wake(args.runs, args.source)
+        if "noise" in chosen:
+            noise(args.noise_runs or args.runs, args.noise_source or args.source)
+        if "supply" in chosen:
+            supply(args.supply_runs or args.runs, args.supply_source or args.source)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
