@@ -38,11 +38,12 @@ xdut in out vcc vdd_core vdd_seq 0 clk rst_n en ready pulda
 xnext ready_load ready vdd_drv 0 sg13g2_inv_1
 
 * KLU halves the run time on the extracted core. reltol stays at its default, with a
-* 100 Gohm shunt on every node: without them the HBTs, which start from zero current with
-* self-heating, stop the run with a timestep too small, and at 1 Tohm the operating point
-* failed at ff_hot on the whole core. trtol stays at the 1 that ngspice sets beside the
-* sequencer's XSPICE bridges: at 7 the PTAT core stopped the run at ss.
-.options klu method=gear rshunt=1e11
+* 10 Tohm shunt on every node: without them the HBTs, which start from zero current with
+* self-heating, stop the run with a timestep too small. Under KLU the operating point
+* failed at ff_hot with 1 Tohm and at the slow, low-passives crossing with 100 Gohm.
+* trtol stays at the 1 that ngspice sets beside the sequencer's XSPICE bridges: at 7 the
+* PTAT core stopped the run at ss.
+.options klu method=gear rshunt=1e13
 .control
 set num_threads=1
 * steps of at most 20 ps, 50 a tone period: the tone gain moves by 0.003 dB against 10 ps

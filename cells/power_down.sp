@@ -69,9 +69,14 @@ xmcs_cn cs_c cs_q_n gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=
 xmcs_dp cascode_hv_n cs_c vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 xmcs_dn cascode_hv_n cs_c gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 
-* en_lv, bias_en on vdd_core for the replica's emitter switch
-xmenl_p en_lv bias_en_n vdd_core vdd_core sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-xmenl_n en_lv bias_en_n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+* en_lv, en_hv on vdd_core for the replica's emitter switch
+* Taken from en_a rather than bias_en, so that the replica conducts only while the PTAT
+* mirror feeds it. From bias_en it led the mirror by the shifter's delay, and after a short
+* power-down it pulled n and vb down while the lowered rail came back, which took the
+* helper to 1.45 V. hv devices, as en_a swings to vcc; 4 um charges the switch's gate in
+* about 2 ns at 1.08 V.
+xmenl_p en_lv en_a vdd_core vdd_core sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+xmenl_n en_lv en_a gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 
 * on: bias_en and not clamp, driving the four cells' emitter switches (about 1 pF)
 xmon_pa on_nor clamp on_mid vdd_core sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1

@@ -60,11 +60,16 @@ Operation
 With ``en`` low the cells' emitter switches are open, the cascode bases are held from a
 divider at 0.52 vcc, and the bias is off. A rising ``en`` passes a two-stage synchroniser;
 the sequencer then turns the bias on with a one-cycle start pulse, joins the cascode rail
-three cycles later, releases the cells two cycles after that, and asserts ``ready`` two
-cycles after the release. The tone is within 1 dB of its final amplitude about 30 ns after
-``en`` rises. A falling ``en`` clamps the cells and drops ``ready`` at once and turns the
-bias off after a 15-cycle count. An ``en`` that returns during that count rejoins with the
-bias still on, and the gain is back within 1 dB in 18 to 19 ns. The clock gate closes
+three cycles later, releases the cells two cycles after that, and asserts ``ready`` one
+cycle after the release. By the phase of ``en`` against the clock, ``ready`` comes 32 to
+36 ns after ``en`` in the logic, and about 0.9 ns later at the macro's pin. The tone is
+within 1 dB of its final amplitude 3 to 4 ns before ``ready``. A falling ``en`` clamps the
+cells and drops ``ready`` at once and turns the bias off after a 15-cycle count. An ``en``
+that returns during that count rejoins with the bias still on, and the gain is back within
+1 dB 21 to 22 ns after it. An ``en`` that has reached the synchroniser's first stage by
+the count's last clock edge holds the bias on for one more cycle and rejoins the same way.
+One that comes later finds the bias off for at least two cycles and goes through the whole
+wake-up, which the level shifters and the bias then follow cleanly. The clock gate closes
 once the sequence is back in its off state.
 
 Results
@@ -274,7 +279,7 @@ unevenly, much closer above the resting output than below it (measured before th
 drawn whole: 0.46 V above and 1.2 V below), where the model's tanh is symmetric and
 fitted to half the peak-to-peak swing. The wake-up settling is taken from a start out of
 full power-down, so the model is pessimistic for an ``en`` that returns during the
-power-down count, which the transistors finish in 18 to 19 ns.
+power-down count, which the transistors finish in 21 to 22 ns.
 
 Not run or not met
 ------------------

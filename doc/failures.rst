@@ -378,6 +378,17 @@ en back in the power-down count's last cycle
    and last cycles; the sequencer bench sweeps the re-enable over every cycle of the count
    and eight past it at fourteen clock phases.
 
+   Two cycles were not enough at every crossing. With slow MOS at 1.08 V and 100 C (ss,
+   wcs HBTs, bcs passives, 2.375 V) en_hv_n still rose only to 1.8 V in 8 ns, and the burst
+   back in the count's last cycle took the helper to 1.445 V (against 1.14 V on the
+   regular wake-up, copies of the wake run with the helper's VCE taken burst by burst).
+   The replica's emitter switch took its gate from bias_en on vdd_core, so at the restart it
+   conducted about 3 ns before the shifter turned the mirror back on, and pulled n and vb
+   down while the lowered rail came back. en_lv now comes from en_a, the input of en_hv's
+   buffer, through hv devices, so the replica conducts only while the mirror feeds it. On
+   a copy of the run with that change the same burst gave 1.234 V and every wake-up figure
+   stayed as it was.
+
 Benches and measurements
 ------------------------
 
@@ -492,7 +503,11 @@ Operating point of the sparam run at ss_hot
    sleep bench's 10 Tohm shunt now (5.64 uA there, against 10 uA). In the first clean-clone
    CI on the whole core, the wake run's operating point failed at ff_hot under KLU with its
    1 Tohm shunt; 10 Gohm, 100 Gohm and 10 Tohm all let it through there, and 100 Gohm did at every
-   corner, so the wake bench, which reads no current, has 100 Gohm.
+   corner, so the wake bench, which reads no current, had 100 Gohm. Run at the crossings
+   for the first time, with the re-enable bursts, its operating point failed again with
+   100 Gohm at the slow, low-passives crossing (ss, wcs HBTs, bcs passives, 2.375 V,
+   100 C); 10 Gohm and 10 Tohm both converged at the five corners and three crossings
+   (operating point alone, on copies of the run), and the bench now has 10 Tohm.
 
 Planted faults that were tried and left out
    The gain cell's degeneration at twice its length (1 um) takes S21 at 1 GHz to 10.6 dB

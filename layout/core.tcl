@@ -47,8 +47,9 @@ set bias_ports {vcc gnd en_lv en_hv en_hv_n start_hv vb vcasr vcas vterm}
 # their own column past the right edge
 set left_ports {gnd {8.5 0.8} vcc {9.6 0.8} vdd_core {10.7 0.8} on {11.8 0.8} start {18.7 0.24}
     start_hv {19.7 0.24} clamp {20.7 0.24} bias_en {21.7 0.24} en_lv {22.7 0.24}}
-set right_ports {cascode {19.2 224.5} en_hv {20.2 225.9} en_hv_n {21.2 227.3} vcasr {22.2 228.7}
-    vcas {23.2 230.1} vhold {15.7 231.5}}
+set down_w 225.03
+set right_ports {cascode {19.2 226.49} en_hv {20.2 227.89} en_hv_n {21.2 229.29} vcasr {22.2 230.69}
+    vcas {23.2 232.09} vhold {15.7 233.49}}
 
 # tracks under the power-down block (y above the row's bottom), from its right side back to
 # the columns
@@ -161,7 +162,7 @@ dict for {net port} $right_ports {
     lassign $port y x
     set y [expr {$down_y + $y}]
     set x [expr {$down_x + $x}]
-    rect metal3 [expr {$down_x + 223.04}] [expr {$y - 0.12}] [expr {$x + 0.6}] [expr {$y + 0.12}]
+    rect metal3 [expr {$down_x + $down_w}] [expr {$y - 0.12}] [expr {$x + 0.6}] [expr {$y + 0.12}]
     cut 3 $x [expr {$y - 0.25}] [expr {$x + 0.6}] [expr {$y + 0.25}]
     if {$net eq "cascode"} {
         rect metal4 $x $y [expr {$x + 0.6}] $top
@@ -226,7 +227,7 @@ lassign [column gnd] x1 x2
 pin gnd [incr number] metal7 [lindex [column vcc] 0] [expr {$top - 2.0}] $x2 $top
 foreach net {bias_en start cascode clamp} {
     if {$net eq "cascode"} {
-        set x1 [expr {$down_x + 224.5}]
+        set x1 [expr {$down_x + [lindex [dict get $right_ports cascode] 1]}]
         set x2 [expr {$x1 + 0.6}]
     } else {
         lassign [column $net] x1 x2

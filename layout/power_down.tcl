@@ -270,9 +270,11 @@ mos xmon_cn sg13_lv_nmos 20 0.13 4 gnd gnd on on_b stub 0.3
 mos xmon_bn sg13_lv_nmos 4 0.13 1 gnd gnd on_b on_nor
 mos xmon_na sg13_lv_nmos 1 0.13 1 gnd gnd on_nor clamp
 mos xmon_nb sg13_lv_nmos 1 0.13 1 gnd gnd on_nor bias_en_n
-mos xmenl_n sg13_lv_nmos 1 0.13 1 gnd gnd en_lv bias_en_n
 skip $kind_gap
-mos xmenl_p sg13_lv_pmos 2 0.13 1 vdd_core vdd_core en_lv bias_en_n
+mos xmenl_n sg13_hv_nmos 1 0.45 1 gnd gnd en_lv en_a
+skip $kind_gap
+mos xmenl_p sg13_hv_pmos 4 0.4 1 vdd_core vdd_core en_lv en_a
+skip $kind_gap
 mos xmon_pb sg13_lv_pmos 4 0.13 1 vdd_core vdd_core on_mid bias_en_n low on_mid
 mos xmon_pa sg13_lv_pmos 4 0.13 1 vdd_core on_mid on_nor clamp low on_mid
 mos xmon_bp sg13_lv_pmos 8 0.13 2 vdd_core vdd_core on_b on_nor
@@ -354,7 +356,7 @@ mos xmvh_n sg13_hv_nmos 2 0.5 1 gnd gnd vh_bottom en_hv
 set row_end $cursor
 
 # wells
-well xmenl_p xmen_inp 0.46
+well xmenl_p xmen_inp 0.77
 well xmen_p1 xmst_cp 0.77
 well xmst_inp xmcs_inp 0.46
 well xmcs_p1 xmcas 0.77
