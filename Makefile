@@ -95,7 +95,7 @@ plots: gds noise supply
 	$(PYTHON_EXE) layout/render.py
 
 datasheet: plots
-	$(PYTHON) doc/results.py --noise-runs build/noise/spec --supply-runs build/supply/spec
+	$(PYTHON) doc/results.py --noise-runs build/noise/spec --supply-runs build/supply/spec --readme README.md
 
 test:
 	$(PYTHON) -m pytest -q tests
