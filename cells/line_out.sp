@@ -24,7 +24,8 @@ r45 n45 t5 0.742
 * tap pads, 33 fF beside the Q2 collector and its drawn tap
 * The 13 ohm under each pad takes the peaking off near the Bragg frequency, which with
 * fast devices and low capacitors lifted the gain by 1 dB at 35 GHz.
-xc1 t1 p1 cap_cmim w=4.6u l=4.6u
+* The first pad is smaller by what the back-termination's heads add at the line's end.
+xc1 t1 p1 cap_cmim w=3.45u l=3.45u
 xc2 t2 p2 cap_cmim w=4.6u l=4.6u
 xc3 t3 p3 cap_cmim w=4.6u l=4.6u
 xc4 t4 p4 cap_cmim w=4.6u l=4.6u

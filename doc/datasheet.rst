@@ -82,6 +82,34 @@ routed sequencer's Liberty at the slow corner (1.08 V, 125 C) is 0.04 uA (``flow
 Added to the worst power-down figure, 5.64 uA at ff_cold and 100 C, this estimate gives
 5.68 uA against the 10 uA limit.
 
+Back-termination current
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+The back-termination carries the part of the cells' DC current that the load does not
+take, a little over half of it. It is six rppd segments of 24.75 by 0.52 um in series, and
+each of its twelve heads holds one row of 72 contacts and 60 Via1 cuts. The SG13G2
+Process Specification ("Maximum Current Densities") rates a contact at 0.3 mA and a Via1
+at 0.4 mA, both for less than 0.01 % failures in 11 years at 105 C, so one head is rated
+for 21.6 mA through its contacts and 24 mA through its vias. The rating's 105 C lies above the 100 C of the operating range, so
+the current was taken at 105 C itself: the ff_hot corner (ff devices, bcs resistors,
+capacitors and HBTs, 2.625 V) with its temperature raised to 105 C, with 20 mismatch
+samples (``signoff sim signoff/pulda.toml sparam --corner ff_hot --samples 20 --at
+temp=105``, extracted core). The sparam bench prints the current as
+``back_termination_ma``, the DC current of the output line's first inductor, which carries
+the back-termination's current and nothing else.
+
+========================================================== ============ ========
+Case                                                       Current      Margin
+========================================================== ============ ========
+ff, 105 C, no mismatch                                     13.46 mA     60 %
+ff, 105 C, worst of 20 mismatch samples                    14.73 mA     47 %
+ff, 105 C, worst of 20 other samples (``--seed 1``)        15.05 mA     44 %
+tt, 27 C, worst of 20 mismatch samples                     9.99 mA      116 %
+========================================================== ============ ========
+
+The margin is the contacts' 21.6 mA over the current, less one. The tt line comes from
+``signoff sim signoff/pulda.toml sparam --corner tt --samples 20``.
+
 Curves
 ------
 

@@ -98,8 +98,32 @@ Back-termination contacts
    The first segmented back-termination (three segments 13.5 um wide) met the poly's
    1.2 mA/um, but each head holds one row of 39 contacts, 11.7 mA at the process
    specification's 0.3 mA a contact, against the 12.4 mA that the load draws at ff_hot
-   (sparam) and up to 14 mA with mismatch. The segments are now 16.5 um wide, 48 contacts
-   (14.4 mA) a head, four of them at 0.52 um for the same value and share of head.
+   (sparam) and up to 14 mA with mismatch. Four segments 16.5 um wide then gave 48
+   contacts (14.4 mA) a head. That rating holds at 105 C, though, and there the worst of
+   20 mismatch samples at ff drew 15.33 mA, 6 % over it (13.46 mA without mismatch;
+   sparam at ff_hot with its temperature raised to 105 C, extracted core).
+
+   The current sets the contacts a head and so the segments' width, and for the same value
+   and share of head the number of segments grows with the width, so the heads'
+   capacitance goes as the square of the current. Five segments 20.9 by 0.53 um (61
+   contacts, 18.3 mA) kept only 16 % over the worst sample of their own draw, 15.75 mA.
+   Note that the samples' draw moves with the netlist's devices, so each design was judged
+   on its own run. The back-termination is now six segments 24.75 by 0.52 um, 72 contacts
+   and 60 Via1 a head (21.6 mA), 47 % over its worst sample of 14.73 mA.
+
+   The six segments put 27 fF more of extracted wiring on the back-termination's inner
+   nodes and on oend than the four did, most of it the heads' poly and metal. With the
+   output pads unchanged, the ripple rose to 1.24 dB at ss_cold and 1.15 dB at ss_hot and
+   fell to 0.92 dB at ff_hot, and S22 rose by up to 3.1 dB. A larger first half-section
+   inductor (100 to 130 pH instead of 88.5 pH) only moved the balance: the slow and fast
+   extremes kept adding to about 2.15 dB (sparam on copies of the runs). The first output
+   pad is now 3.45 um instead of 4.6 um, so that it gives back what the heads add near the
+   line's end. On the extraction the ripple is 1.04 dB at ff_hot and 1.03 dB at ss_cold
+   (1.05 and 1.04 dB before), 0.25 dB at tt (0.20 dB), and flatness is within 0.005 dB of
+   its old figures at the five corners. S22 stays 0.7 to 1.1 dB higher at every corner,
+   -11.07 dB at ff_hot against -11.79 dB, and the flatness at the slow, cold, high-supply
+   crossing went from 0.279 to 0.292 dB (sparam, five corners and three crossings).
+   A larger last pad as well (4.8 um) won 0.2 dB of S22 but took the ripple to 1.06 dB.
 
 S21 ripple at the locked corners, three attempts
    The project's row holds S21 within 1 dB from 0.1 to 35 GHz. On the extraction it reads

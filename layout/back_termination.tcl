@@ -10,10 +10,10 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # segment size (um), as in cells/back_termination.sp
-# 16.5 um gives each head 48 contacts, 14.4 mA at 0.3 mA a contact.
-set w 16.5
+# 24.75 um gives each head 72 contacts and 60 Via1, 21.6 mA at 0.3 mA a contact.
+set w 24.75
 set l 0.52
-set count 4
+set count 6
 
 # segments stacked at their own height, so that neighbouring guard rings fall on each other
 set pitch [expr {$l + 1.98}]
@@ -37,7 +37,7 @@ for {set k 0} {$k < $count - 1} {incr k} {
 }
 
 # a and b straps, as wide as the heads
-# Metal2 carries 2 mA/um, so 14 mA needs 7 um, about half of the heads' width.
+# Metal2 carries 2 mA/um, so 16 mA needs 8 um, a third of the heads' width.
 set b_top [expr {[lindex [head [expr {$count - 1}] top] 1] + 1.0}]
 rect metal2 0.63 -2.0 $right [lindex [head 0 bottom] 1]
 rect metal2 0.63 [lindex [head [expr {$count - 1}] top] 0] $right $b_top

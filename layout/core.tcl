@@ -21,8 +21,11 @@ set row_x 46.5
 set row_y 179.23
 set top [expr {$row_y + $cell_h}]
 set row_end [expr {$row_x + 3 * $pitch + $cell_w}]
+# back-termination's segment width and top edge, as layout/back_termination.tcl draws them
+set back_w 24.75
+set back_h 15.435
 set back_x 0.2
-set back_y [expr {$top - 10.435}]
+set back_y [expr {$top - $back_h}]
 set end_x [expr {$row_end + 6.0}]
 set end_y [expr {$row_y + 0.5}]
 set bias_x [expr {$end_x + 43.3}]
@@ -112,14 +115,15 @@ for {set k 0} {$k <= 4} {incr k} {
 }
 
 # output back-termination: oend up to the top edge, vcc down to its strap, ring to gnd
-# The vcc strap keeps the heads' width down to TopMetal2, for up to 14 mA.
+# The vcc strap keeps the heads' width down to TopMetal2. Its vias stay below the block,
+# whose Metal2 above its a strap belongs to the joins between segments.
 set x1 [expr {$back_x + 0.63}]
-set x2 [expr {$back_x + 16.99}]
-rect metal2 $x1 [expr {$row_y + 28.4}] $x2 $back_y
-stack 2 7 $x1 [expr {$row_y + 28.4}] $x2 [expr {$row_y + 33.0}]
-rect metal7 $x1 [expr {$row_y + 8.0}] $x2 [expr {$row_y + 33.0}]
-set x [expr {$back_x + 18.5}]
-rect metal1 [expr {$back_x + 17.54}] [expr {$back_y + 1.0}] [expr {$x + 3.0}] [expr {$back_y + 6.0}]
+set x2 [expr {$back_x + $back_w + 0.49}]
+rect metal2 $x1 [expr {$row_y + 22.0}] $x2 $back_y
+stack 2 7 $x1 [expr {$row_y + 22.0}] $x2 [expr {$row_y + 26.6}]
+rect metal7 $x1 [expr {$row_y + 8.0}] $x2 [expr {$row_y + 26.6}]
+set x [expr {$back_x + $back_w + 2.0}]
+rect metal1 [expr {$back_x + $back_w + 1.04}] [expr {$back_y + 1.0}] [expr {$x + 3.0}] [expr {$back_y + 6.0}]
 rect metal1 $x [expr {$row_y + 31.6}] [expr {$x + 3.0}] [expr {$back_y + 6.0}]
 stack 1 3 $x [expr {$row_y + 31.6}] [expr {$x + 3.0}] [expr {$row_y + 32.6}]
 rect metal3 $x [expr {$row_y + 31.6}] [expr {$row_x - 0.9}] [expr {$row_y + 32.6}]
@@ -196,7 +200,7 @@ riser vdd_core [expr {$down_y + 10.3}] $top
 
 # supply straps on TopMetal2
 # vcc runs below gnd over the row, because the bias block's vcc trunk is left of its gnd.
-# It carries only the back-termination's current, 14 mA at most, so 5 um will do, and it
+# It carries only the back-termination's current, 16 mA at most, so 5 um will do, and it
 # crosses the cells' tap_in straps, so wider would load the input line.
 lassign [column vcc] x1 x2
 rect metal7 0 [expr {$row_y + 8.0}] $x2 [expr {$row_y + 13.0}]
@@ -218,7 +222,7 @@ for {set k 0} {$k < 4} {incr k} {
     set x [expr {$row_x + $k * $pitch}]
     pin ot[expr {$k + 1}] [incr number] metal3 [expr {$x + 30.3}] [expr {$top - 1.0}] [expr {$x + 36.7}] $top
 }
-pin oend [incr number] metal2 [expr {$back_x + 1.0}] [expr {$top - 0.5}] [expr {$back_x + 16.6}] $top
+pin oend [incr number] metal2 [expr {$back_x + 1.0}] [expr {$top - 0.5}] [expr {$back_x + $back_w + 0.1}] $top
 pin vcc [incr number] metal7 0 [expr {$row_y + 8.0}] 2.0 [expr {$row_y + 13.0}]
 lassign [column vdd_core] x1 x2
 pin vdd_core [incr number] metal4 $x1 [expr {$top - 1.0}] $x2 $top
