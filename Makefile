@@ -9,7 +9,7 @@ BLOCKS := termination back_termination gain_cell bias power_down
 LAYOUT := $(BLOCKS)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typ corners mc test rtl plots clean layout gds model model_params seq flow noise datasheet
+.PHONY: all typ corners mc test rtl plots clean layout gds model model_params seq flow noise datasheet heads
 
 all: typ
 
@@ -70,6 +70,19 @@ flow:
 # noise figure and output noise density at the five corners
 noise: rtl gds
 	signoff sim $(CONFIG) noise --corner tt,$(CORNERS) --samples 0 --out build/noise
+
+# S21 ripple and S11 with the terminations' contact heads at 0.8, 1.0 and 1.2 times the
+# kit's value, at the two ripple extremes; not part of CI
+# signoff sim exits 1 for the ripple row that stands pending, so only a higher status stops
+# here, and tools/heads.py reruns each folder and fails on any run that did not complete.
+heads: rtl gds
+	for corner in ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) sparam --corner $$corner --samples 0 --out build/heads/$$corner; \
+	    status=$$?; test $$status -le 1 || exit $$status; \
+	    for factor in 0.8 1.0 1.2; do \
+	        $(PYTHON) tools/heads.py build/heads/$$corner $$factor || exit 1; \
+	    done; \
+	done
 
 # the datasheet's curves and tables, from a whole sign-off run and from make noise
 plots: gds noise

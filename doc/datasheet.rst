@@ -82,6 +82,41 @@ routed sequencer's Liberty at the slow corner (1.08 V, 125 C) is 0.04 uA (``flow
 Added to the worst power-down figure, 5.64 uA at ff_cold and 100 C, this estimate gives
 5.68 uA against the 10 uA limit.
 
+Contact heads of the terminations
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Both terminations are short rppd resistors, and their contact heads make about a third of
+their value. The kit's model carries each head as 35 ohm um divided by the resistor's
+width (``rzspec`` in its rppd subcircuit). That figure is the same at every process corner
+and moves only with its temperature coefficient of -950 ppm/K, and the process
+specification gives it as a target without limits. The table shows what heads 20 % off do
+to the ripple and the match at the two corners where the ripple is largest. Only the heads
+of the input termination and the back-termination were scaled, no other resistor's.
+
+The run is ``make heads``: ``signoff sim signoff/pulda.toml sparam`` at ss_cold and ff_hot
+on the extracted core, then ``tools/heads.py`` on a copy of each run folder, which gives
+the terminations' resistors their own ``rzspec`` and reruns ngspice there. At 1.0 the
+copies reproduce the sign-off bench's figures.
+
+======== ===== ===================== ============= =============
+Corner   Heads S21 ripple, 0.1 to    Highest S11   Highest S22
+               35 GHz                to 30 GHz     to 30 GHz
+======== ===== ===================== ============= =============
+ss_cold  0.8   0.48 dB               -21.1 dB      -15.4 dB
+ss_cold  1.0   1.03 dB               -19.2 dB      -16.4 dB
+ss_cold  1.2   1.58 dB               -17.7 dB      -17.0 dB
+ff_hot   0.8   1.71 dB               -21.6 dB      -10.3 dB
+ff_hot   1.0   1.04 dB               -25.1 dB      -11.1 dB
+ff_hot   1.2   0.49 dB               -25.1 dB      -11.8 dB
+======== ===== ===================== ============= =============
+
+Heads 20 % low take both terminations about 7 % down. At ss_cold, where the terminations
+stand high, that halves the ripple, and at ff_hot, where they stand low, it takes the
+ripple to 1.71 dB; heads 20 % high do the reverse. S11 stays below -17.7 dB, and S22
+comes within 0.3 dB of the -10 dB goal at ff_hot with low heads. The ripple figures above
+therefore hold only for heads near the kit's value. A termination trimmed once at test
+would take up the heads' spread together with the corners'.
+
 Back-termination current
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
@@ -204,7 +239,8 @@ Not run or not met
   LVS of the whole macro with its lines was run.
 - The terminations' small spread over the corners rests on the contact heads' resistance,
   which the kit's corners hold fixed and the process specification gives as a target with
-  no limits.
+  no limits. "Contact heads of the terminations" gives the ripple and match with the heads
+  20 % off, from copies of the sparam runs; no row bounds them.
 - The sign-off extraction merges parallel HBT instances, so the bias block's PTAT pair and
   the replica's two Q1 draw one mismatch sample each in the extracted mismatch runs, where
   the schematic gives them two.
