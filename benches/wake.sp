@@ -40,10 +40,11 @@ xnext ready_load ready vdd_drv 0 sg13g2_inv_1
 * KLU halves the run time on the extracted core. reltol stays at its default, with a
 * 10 Tohm shunt on every node: without them the HBTs, which start from zero current with
 * self-heating, stop the run with a timestep too small. Under KLU the operating point
-* failed at ff_hot with 1 Tohm and at the slow, low-passives crossing with 100 Gohm.
-* trtol stays at the 1 that ngspice sets beside the sequencer's XSPICE bridges: at 7 the
-* PTAT core stopped the run at ss.
-.options klu method=gear rshunt=1e13
+* depends on the shunt: at the default gmin it failed at ff_hot with 10 Gohm and 10 Tohm
+* and at the slow, low-passives crossing with 100 Gohm, so a new shunt only moved the
+* failure. With gmin at 1e-10 it converges at all five corners and three crossings. trtol stays at the 1 that ngspice sets beside the
+* sequencer's XSPICE bridges: at 7 the PTAT core stopped the run at ss.
+.options klu method=gear rshunt=1e13 gmin=1e-10
 .control
 set num_threads=1
 * steps of at most 20 ps, 50 a tone period: the tone gain moves by 0.003 dB against 10 ps

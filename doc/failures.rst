@@ -531,7 +531,15 @@ Operating point of the sparam run at ss_hot
    for the first time, with the re-enable bursts, its operating point failed again with
    100 Gohm at the slow, low-passives crossing (ss, wcs HBTs, bcs passives, 2.375 V,
    100 C); 10 Gohm and 10 Tohm both converged at the five corners and three crossings
-   (operating point alone, on copies of the run), and the bench now has 10 Tohm.
+   (operating point alone, on copies of the run), and the bench took 10 Tohm. The next
+   netlist change (the replica switch's driver, in the re-enable note above) made ff_hot
+   fail with 10 Tohm while 1 Tohm and 100 Gohm passed there, so the shunt only moves the
+   failure among corners.
+   KLU's first iterations meet singular matrices at the models' internal noise nodes and
+   then a NaN in an HBT's self-heating. With gmin raised from 1e-12 to 1e-10 S the operating
+   point converged at all five corners and three crossings (operating point alone, copies
+   of the run), and the wake bench runs with it; 100 pA a volt across each junction moves
+   nothing that the bench reads.
 
 Planted faults that were tried and left out
    The gain cell's degeneration at twice its length (1 um) takes S21 at 1 GHz to 10.6 dB

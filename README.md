@@ -45,7 +45,7 @@ inductive above 1 GHz.
 | `bias` | `cells/bias.sp`, `layout/bias.tcl` | PTAT core (1:16) and start-up, replica and beta helper (vb), vterm buffer, vcasr leg |
 | `power_down` | `cells/power_down.sp`, `layout/power_down.tcl` | level shifters, emitter-switch driver, vcas join and hold, vhold dividers |
 | `termination` | `cells/termination.sp`, `layout/termination.tcl` | input line's rppd 50 ohm to vterm, vterm's damped decoupling |
-| `back_termination` | `cells/back_termination.sp`, `layout/back_termination.tcl` | output line's rppd 50 ohm to vcc, four short segments |
+| `back_termination` | `cells/back_termination.sp`, `layout/back_termination.tcl` | output line's rppd 50 ohm to vcc, six short segments |
 | `core` | `cells/core.sp`, `layout/core.tcl` | four gain cells, both terminations, bias and power-down, and the rails between them |
 | `line_in`, `line_out` | `cells/line_*.sp` | lumped lines, inductors with Q of 15 at 20 GHz, output tap pads |
 | `amp`, `pulda` | `cells/*.sp` | the levels above |
@@ -109,7 +109,10 @@ KLayout PCells (`layout/npn.py`), and `layout/extblock.py` adds the resistor mar
 Magic leaves out. `layout/core.tcl` reads the blocks' GDS, places them as the floor plan has
 them and draws the rails between them: vb, vcas, vhold and `on` along the cells, vterm to
 the input termination, the level shifters' outputs into the bias block, and the supplies
-and ground as wide straps. `make gds` draws everything into `build/layout/`, and
+and ground as wide straps. `make gds` draws everything into `build/layout/`, together with
+the core's LEF abstract for the chiplet's floor plan (`layout/lef.py`: the outline, each
+port on the metal where the core's edge carries it, and the rest of the metal as
+obstructions), which `signoff/core.toml` judges with its lef check, and
 `make layout` runs `signoff run signoff/blocks.toml` (each leaf block alone: DRC, LVS and
 one row on it) and `signoff run signoff/core.toml` (the whole core: DRC, LVS and one row on
 the core alone), each row simulated from the extraction at tt, ss_hot and ff_cold.
@@ -119,9 +122,9 @@ the core alone), each row simulated from the extraction at tt, ss_hot and ff_col
 | `core` | 734.8 x 224.1 | the gain cells in a row along the top edge, output taps on that edge and input taps on the row's bottom edge, facing the lines' inductors; bias and power-down beside the row's input end, with a channel of Metal4 columns between them; supplies and ground on TopMetal2 |
 | `gain_cell` | 70.0 x 44.8 | one cell placed four times on a 75 um pitch in one orientation; rails that run on through the gaps; Q1's four devices 15.3 um apart, each straight over its own Re; Q2's base decoupling beside Q2 |
 | `bias` | 344.0 x 179.7 | PTAT pair common-centroid (qb qb qa qa qb qb); mirror as 19 interdigitated units with a dummy at each end; replica in the cells' orientation |
-| `power_down` | 225.0 x 38.0 | each level shifter with its buffers, lv and hv wells apart |
+| `power_down` | 227.0 x 38.0 | each level shifter with its buffers, lv and hv wells apart |
 | `termination` | 119.4 x 144.4 | the 4 um resistor beside the row's end with iend short and narrow; the decoupling capacitors below, clear of the input line's inductors |
-| `back_termination` | 18.0 x 12.4 | four 16.5 um segments stacked on shared guard rings, straps as wide as their heads |
+| `back_termination` | 26.2 x 17.4 | six 24.75 um segments stacked on shared guard rings, straps as wide as their heads, 72 contacts a head for the contacts' rating at 105 C |
 
 | Row | Worst, extracted | Limit | Where |
 |---|---|---|---|
@@ -153,8 +156,12 @@ make test    # the project's own tests
 ```
 
 `make model` fits and runs the model at typical, `make seq` runs the sequencer's bench and
-reset test, `make flow` takes the sequencer through the flow, and `make noise` runs the
-noise bench at the five corners.
+reset test, and `make flow` takes the sequencer through the flow. The datasheet's studies
+that no row judges have targets of their own: `make noise` (noise at the five corners),
+`make supply` (rejection from vcc and gnd at the five corners), `make lowfreq` (the
+input's low-frequency corner against the driver's DC block), `make eye_runs` (the eye
+with 66-bit runs at tt and ss_hot) and `make heads` (ripple and S11 with the
+terminations' contact heads 20 % off).
 
 CI runs `.ci/run`, which installs what it needs, builds the sequencer and the drawn core,
 runs `make test`, and then runs `signoff run` whole on `signoff/blocks.toml`,
