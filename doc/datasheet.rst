@@ -207,8 +207,7 @@ modulator's terminals, 3 dB below the gain at 1 GHz behind a 1 uF block (``lowfr
 at tt, ``make lowfreq``, extracted core). That reference gain, 6.81 dB, is the sparam
 bench's 12.83 dB of S21 at 1 GHz less the 6.02 dB of the matched source.
 
-=========  ================  ===============
-
+=========  ================  ======================
 DC block   -3 dB corner      1/(2 pi x 100 ohm x C)
 =========  ================  ======================
 10 pF      161.3 MHz         159.2 MHz
@@ -237,7 +236,7 @@ Highest HBT VCE with the runs            1.29 V    1.30 V
 
 The runs close the eye by 35 % at tt and 36 % at ss_hot. The opening stays above the
 0.35 V that the eye row asks of PRBS7, with 0.09 V to spare at ss_hot.
-=======
+
 Supply rejection
 ----------------
 
