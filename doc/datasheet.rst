@@ -165,8 +165,9 @@ Curves
 
 .. figure:: wake.png
 
-   Wake-up at tt: ``en`` rises at 20.3 ns, falls at 100.3 ns and returns at 112.3 ns
-   (extracted core, wake).
+   Wake-up at tt in the wake bench's four bursts: from a long power-down (``en`` at
+   21.2 ns), 12 ns after ``en`` fell, and back in the power-down count's second-to-last
+   and last cycles (extracted core, wake).
 
 .. figure:: noise.png
 

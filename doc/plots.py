@@ -108,7 +108,7 @@ def wake(runs, source):
     axes[1].legend(loc="center right", fontsize=8)
     for axis in axes:
         axis.grid(True, alpha=0.3)
-    figure.suptitle(f"Wake-up with a 1 GHz tone, two bursts, extracted core, tt ({source}, wake)", fontsize=10)
+    figure.suptitle(f"Wake-up with a 1 GHz tone, four bursts, extracted core, tt ({source}, wake)", fontsize=10)
     save(figure, "wake.png")
 
 
