@@ -62,8 +62,8 @@ divider at 0.52 vcc, and the bias is off. A rising ``en`` passes a two-stage syn
 the sequencer then turns the bias on with a one-cycle start pulse, joins the cascode rail
 three cycles later, releases the cells two cycles after that, and asserts ``ready`` one
 cycle after the release. By the phase of ``en`` against the clock, ``ready`` comes 32 to
-36 ns after ``en`` in the logic, and about 0.9 ns later at the macro's pin. The tone is
-within 1 dB of its final amplitude 3 to 4 ns before ``ready``. A falling ``en`` clamps the
+36 ns after ``en`` in the logic, and 0.9 to 1.0 ns later at the macro's pin. The tone is
+within 1 dB of its final amplitude 2.9 to 4.0 ns before ``ready``. A falling ``en`` clamps the
 cells and drops ``ready`` at once and turns the bias off after a 15-cycle count. An ``en``
 that returns during that count rejoins with the bias still on, and the gain is back within
 1 dB 21 to 22 ns after it. An ``en`` that has reached the synchroniser's first stage by
@@ -255,7 +255,7 @@ therefore the gain from whatever ripple is left between the pins, and the macro 
 the chiplet's decoupling to keep that small: it holds no capacitor of its own between vcc
 and gnd, only device and wiring capacitance. For example, 10 mV of ripple between vcc and
 gnd at 100 MHz puts about 3.6 mV across the modulator at tt, and the same ripple near
-40 GHz about 9 mV.
+40 GHz about 10 mV.
 
 .. figure:: supply.png
 
@@ -276,7 +276,7 @@ from vcc, so near the line's cut-off the modulator sees the ripple on vcc nearly
 
 From gnd the driver's return matters most. When the driver returns to the chiplet's
 ground, any difference between that ground and the macro's gnd is input signal, and it
-reaches the modulator with 4.5 to 9 dB of gain from 100 MHz to 10 GHz over the corners.
+reaches the modulator with 4.5 to 8.3 dB of gain from 100 MHz to 10 GHz over the corners.
 With the driver returned to the macro's gnd, the figure from gnd is close to the one from
 vcc (last table), so the driver should return to the macro's gnd pin.
 
@@ -347,12 +347,13 @@ power-down count, which the transistors finish in 21 to 22 ns.
 Not run or not met
 ------------------
 
-- S21 ripple from 0.1 to 35 GHz is 1.05 dB at ff_hot and 1.04 dB at ss_cold on the
-  extraction, over the 1 dB that the project holds it to (0.99 dB at ff_cold, 0.97 dB at
-  ss_hot, 0.20 dB at tt). The locked corners move the terminations and the lines'
+- S21 ripple from 0.1 to 35 GHz is 1.04 dB at ff_hot and 1.03 dB at ss_cold on the
+  extraction, over the 1 dB that the project holds it to (0.98 dB at ff_cold, 0.96 dB at
+  ss_hot, 0.25 dB at tt). The locked corners move the terminations and the lines'
   capacitance apart; three attempts left the slow and fast extremes adding to about
-  2.05 dB (design failures, "S21 ripple at the locked corners"). It stands in
-  ``signoff/pending``.
+  2.05 dB (design failures, "S21 ripple at the locked corners"), and no untrimmed route is
+  left. The row is out of reach: it carries its three attempts' records and stands in
+  ``signoff/pending``, printed as unmet.
 - Supply rejection has no row. The specification gives it no limit, and near the output
   line's cut-off the figure from vcc is within 1 dB of 0 dB at every corner, whatever the
   bias does. Three attempts to raise the bias rails' rejection cost wake-up time or the

@@ -3,12 +3,13 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, the design as
 built was reviewed again on the schematic (cases B1 to B6), and the macro was reviewed a
-third time on its extracted core (cases C1 to C3). The table keeps each failing case, how
+third time on its extracted core (cases C1 to C3), and a fourth time with the flat band and
+the core drawn whole (cases E1 to E7). The table keeps each failing case, how
 severe it is, the fix, and the run that covers it. "Run" names a bench of
 ``signoff/pulda.toml`` (or of ``signoff/crossed.toml`` for the crossings, ``signoff/core.toml``
 for the drawn core). Figures marked "extracted" in rows R1 to B6 come from the sign-off run
 on the drawn blocks' extraction at the five corners, before the core was drawn whole;
-figures in rows C1 to C3 come from runs on the whole core's extraction; figures marked
+figures in rows C1 to C3 and E1 to E7 come from runs on the whole core's extraction; figures marked
 "schematic" from ``signoff sim ... --schematic`` runs of the same benches; "not yet run"
 says what is still missing.
 
@@ -95,12 +96,14 @@ says what is still missing.
    * - S2
      - ready asserts about 10 ns before the gain is within 1 dB.
      - medium
-     - Ready comes two cycles after the cells turn on, which is after the 1 dB point.
-     - ``ready_after_gain`` row (wake bench): 6.79 ns or more at all corners (extracted).
+     - Ready comes one cycle after the cells turn on (two until E1), which is after the
+       1 dB point.
+     - ``ready_after_gain`` row (wake bench): 2.89 ns or more at all corners (extracted,
+       one ready cycle since E1; 6.79 ns with two).
        The sequencer's bench (``seq``) counts every edge of start, bias_en, cascode, clamp
        and ready from the synchronised en against the RTL's parameters, on every burst and
-       on each re-enable from STOP, and catches the planted fault ``ready_one_early``
-       (226 failures), which the 1 dB check alone passed. Run.
+       on each re-enable from STOP, and catches the planted fault ``ready_count_short``
+       (the release count one short), which the 1 dB check alone passed. Run.
    * - S3
      - The power-down figure leaves out the sequencer, which alone exceeds the limit.
      - high
@@ -144,9 +147,11 @@ says what is still missing.
      - wake bench, second burst 12 ns after en falls, timed from its own rising edge: rows
        ``rewake`` (40 ns) and ``rewake_ready_after_gain``, and ``vce_wake`` through both
        bursts. Schematic 18 to 19 ns at the five corners; extracted 18 to 19 ns, with
-       ``vce_wake`` 1.43 V at most through both bursts. Run. The sequencer's own bench
-       (``seq``) raises en again 1 to 20 cycles after it falls, 122 times in STOP, with no
-       failure; the planted fault ``ready_with_release`` is caught by it.
+       ``vce_wake`` 1.43 V at most through both bursts, and 21 to 22 ns once every en comes
+       at the clock phase sampled last (E1). Run. The sequencer's own bench
+       (``seq``) raises en again 0 to 23 cycles after it falls at fourteen clock phases,
+       572 times in STOP, with no failure; the planted fault ``ready_with_release`` is
+       caught by it.
    * - B2
      - With vdd_core up before vcc, the vcas hold's PMOS (vdd_core source, vcc well)
        conducted 0.24 mA into the unpowered vcc.
@@ -202,7 +207,7 @@ says what is still missing.
        against 11.78 dB at 1 GHz at ss_hot), and no row saw it.
      - high
      - The cells' transadmittance is flat; the lines were mismatched. The input termination
-       is short and narrow and the back-termination four short segments (6 % spread, no
+       is short and narrow and the back-termination short segments (6 % spread, no
        26 fF of their own), vterm is decoupled at the termination through 8 ohm, the input
        tap pads are gone and the output pads have 13 ohm under them (design failures,
        in-band dip). The sweep runs to 200 GHz, so the -3 dB point is always found; mu is
@@ -231,6 +236,84 @@ says what is still missing.
        ``signoff/crossed.toml`` simulates its extraction, which replaces the estimated
        wire loads. The leaf blocks keep their rows in ``signoff/blocks.toml``. The layout
        fault ``emitter_strap`` is caught by the core's LVS. Run.
+   * - E1
+     - en back in the power-down count's last cycle pulsed bias_en off for one cycle and
+       ran a full wake-up: the beta helper ``xqh`` reached 1.596 V at ss, wcs HBTs, bcs
+       passives, 2.625 V and 0 C, and ready came 40.0 to 40.8 ns after en. Ready on an
+       ordinary wake-up could also come past 40 ns at the clock phase sampled last.
+     - high
+     - The count's end also reads the synchroniser's first stage, so an en that has
+       reached it holds bias_en a cycle and takes the short path; any later en finds
+       bias_en off for two cycles at least. The replica's emitter switch follows en_a, so
+       the replica conducts only while the PTAT mirror feeds it. The ready count is one
+       cycle (design failures, en back in the power-down count's last cycle).
+     - wake bench, four bursts with every en 0.2 ns after the edge that samples it last
+       (from a long power-down, 12 ns after en fell, and back in the count's second-to-last
+       and last cycles), at the five corners and the three crossings: rows ``vce_wake``,
+       ``ready_bound``, ``reenable_wake``, ``reenable_ready_after_gain`` and
+       ``reenable_function``: VCE 1.29 to 1.40 V over the corners and 1.31 to 1.42 V at
+       the crossings, ready 36.9 to 37.0 ns, the tone within 1 dB by 34 ns, ready 2.89 ns
+       after it at least, gain 10.86 dB at least (extracted). On copies of the run the
+       helper's VCE in the last burst is 1.23 V at the slow, low-passives crossing, against
+       1.445 V with the bias_en-driven replica switch. Sequencer bench: the re-enable at
+       every cycle of the count and eight past it, at fourteen clock phases after falls at
+       two phases, with every count checked, no single-cycle bias_en pulse and ready within
+       40 ns (``ready_bound_logic``, 36.0 ns); the planted fault ``reenable_dip`` is
+       caught by it. Within the count the bias never turns off, so the analog runs take
+       the count's early and last two cycles and the logic bench every cycle. Run.
+   * - E2
+     - The ripple row stood at 1.05 dB (ff_hot) and 1.04 dB (ss_cold) after three
+       attempts, and no untrimmed route was left.
+     - medium
+     - The row carries ``out_of_reach`` with its three attempts' records and stays in
+       ``signoff/pending`` with its best figure; the analysis (design failures, S21 ripple
+       at the locked corners) adds the kit's resistor corners and the emitter-peaking probe.
+     - sparam bench, unchanged; ``s21_ripple`` printed unmet, 1.04 dB at ff_hot and
+       1.03 dB at ss_cold with the six-segment back-termination (E4). Run.
+   * - E3
+     - The terminations lean on contact-head resistance that no corner moves and the
+       process specification gives without limits.
+     - low
+     - The datasheet gives ripple, S11 and S22 at ss_cold and ff_hot with the heads at 0.8,
+       1.0 and 1.2 times the kit's value.
+     - ``make heads`` (``tools/heads.py`` on copies of the sparam runs): ripple 0.48 to
+       1.58 dB at ss_cold and 1.71 to 0.49 dB at ff_hot over heads 0.8 to 1.2, S11 at most
+       -17.7 dB. No row. Run.
+   * - E4
+     - The back-termination's contacts kept 3 % over 14 mA. At the rating's own 105 C the
+       worst of 20 samples at ff drew 15.33 mA, 6 % over the four segments' 14.4 mA.
+     - low
+     - Six segments 24.75 by 0.52 um, 72 contacts and 60 Via1 a head (21.6 mA), for the
+       same value and share of head; the first output pad from 4.6 to 3.45 um for the
+       heads' capacitance.
+     - sparam at ff_hot and 105 C over 20 samples: 14.73 mA worst, 47 % margin (15.05 mA
+       and 44 % with another seed). ``back_termination_r`` and the whole core's DRC and LVS
+       (``signoff/blocks.toml``, ``signoff/core.toml``). S22 is 0.7 to 1.1 dB worse than
+       with four segments; flatness and ripple are kept. Run.
+   * - E5
+     - A README figure disagreed with its run.
+     - low
+     - The README's results table is written by ``doc/results.py --readme`` from the same
+       sign-off run as the datasheet's tables (``make datasheet``).
+     - Reading, after ``make datasheet`` on the clean-clone run. Run.
+   * - E6
+     - The datasheet gave no low-frequency corner for the input and no eye with long runs.
+     - low
+     - ``lowfreq`` bench (the corner against the driver's DC block) and ``eye_runs`` (PRBS7
+       with a 66-bit run of each level, the 64b/66b bound), both in the datasheet.
+     - ``make lowfreq`` at tt: 54.3 MHz with 30 pF (161.3 MHz with 10 pF, 5.42 MHz with
+       300 pF). ``make eye_runs``: 0.509 V at tt and 0.438 V at ss_hot against 0.785 and
+       0.684 V with PRBS7. No row. Run.
+   * - E7
+     - Supply ripple reached the modulator at -9 to -11 dB between 30 MHz and 1 GHz, and no
+       bench covered it.
+     - medium
+     - A bench of its own, the paths named in the design failures (supply rejection); three
+       attempts at the bias rails cost wake-up gain or loop damping and were not kept. The
+       datasheet states the decoupling that the macro leaves to the chiplet.
+     - ``make supply`` at the five corners: from vcc -26.0 to -30.9 dB at 1 MHz, -7.4 to
+       -10.3 dB at 100 MHz, -0.7 to +0.1 dB at 40 GHz. No row, since the figure near the
+       line's cut-off is set by the load and back-termination, not by the bias. Run.
 
 Crossings
 ---------

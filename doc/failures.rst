@@ -159,8 +159,9 @@ S21 ripple at the locked corners, three attempts
    E2), because the boost follows the cells' current, which is highest at ff, so it widens
    the spread between the extremes instead of closing it. A termination trimmed once at
    test would be the route below 1 dB. The row carries ``out_of_reach`` with the three
-   attempts in ``signoff/pulda.toml`` and stands in ``signoff/pending`` with its best
-   figures, 1.05 dB at ff_hot and 1.04 dB at ss_cold.
+   attempts' records (``doc/attempts``) in ``signoff/pulda.toml`` and stands in
+   ``signoff/pending`` with its best figures, 1.04 dB at ff_hot and 1.03 dB at ss_cold with
+   the six-segment back-termination (signoff run signoff/pulda.toml).
 
 Parallel HBTs merged by the extraction
    The first split of Q1, four devices of Nx = 2 on one emitter resistor, came back from
@@ -222,7 +223,7 @@ MIM area
 
 Supply rejection
    A small signal on vcc reaches the modulator (out less vcc) at -29.4 dB at 1 MHz,
-   -8.8 dB at 100 MHz, -14.9 dB at 1 GHz and -0.6 dB at 40 GHz at tt, and at -7.4 to
+   -8.8 dB at 100 MHz, -14.9 dB at 1 GHz and -0.3 dB at 40 GHz at tt, and at -7.4 to
    -10.3 dB at 100 MHz over the five corners (supply bench, extracted core). We split it on
    copies of the tt run, holding vb, vterm and vcas with ideal 1 F capacitors to ground and
    moving parts of the bias block onto a quiet copy of vcc. Four paths set it.
@@ -430,7 +431,8 @@ A second analysis restarts the sequencer
 Ready ahead of the gain
    With three settle cycles, two cascode cycles and three ready cycles, ready came 41.8 ns
    after en at typical. Two ready cycles bring it to 37.8 ns; the ``ready_after_gain`` row
-   holds ready after the 1 dB point, which it is by at least 6.8 ns at every corner.
+   holds ready after the 1 dB point, which it is by at least 6.8 ns at every corner. The
+   ready count is now one cycle (en back in the power-down count's last cycle).
 
 S21 flatness below 1 GHz
    S21 rose by up to 1.6 dB between 50 MHz and 2 GHz at typical (sparam bench). The input
