@@ -91,7 +91,6 @@ echo "power_mw = $&power_mw"
 
 * back-termination's DC current, for its contacts' rating
 * The output line's first inductor carries all of it and nothing else at DC.
-let i_back = 1
 meas tran i_back avg i(l.xamp.xlo.l01) from=1n to=3n
 let back_termination_ma = i_back * 1e3
 echo "back_termination_ma = $&back_termination_ma"

@@ -124,7 +124,7 @@ def figures(log):
     return found
 
 
-def run(folder, factor, out, timeout):
+def run(folder, factor, out):
     corners = sorted(p for p in (folder / "spec" / "sparam").glob("*") if (p / "run.sp").is_file())
     if not corners:
         raise HeadsError(f"{folder}: no sparam runs under spec/sparam")
@@ -149,11 +149,8 @@ def run(folder, factor, out, timeout):
         # ngspice reads .spiceinit from its working folder
         environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(work))
         with open(work / "run.log", "w") as log:
-            try:
-                done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log,
-                                      stderr=subprocess.STDOUT, env=environment, timeout=timeout)
-            except subprocess.TimeoutExpired:
-                raise HeadsError(f"{work}: ngspice ran past {timeout} s")
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log,
+                                  stderr=subprocess.STDOUT, env=environment)
         if done.returncode != 0:
             raise HeadsError(f"{work}: ngspice exited with {done.returncode}")
         results[corner.name] = figures(work / "run.log")
@@ -169,7 +166,6 @@ def main(argv):
     parser.add_argument("folder", type=Path, help="run folder of signoff sim ... sparam --out")
     parser.add_argument("factor", type=float, help="head resistance against the kit's")
     parser.add_argument("--out", type=Path, help="copy to run in (default FOLDER-heads-FACTOR)")
-    parser.add_argument("--timeout", type=float, default=1800)
     args = parser.parse_args(argv[1:])
     folder = args.folder.resolve()
     out = (args.out or folder.with_name(f"{folder.name}-heads-{args.factor:g}")).resolve()
@@ -177,7 +173,7 @@ def main(argv):
         print("heads: the copy can't be the run folder itself", file=sys.stderr)
         return 1
     try:
-        run(folder, args.factor, out, args.timeout)
+        run(folder, args.factor, out)
     except (HeadsError, OSError) as error:
         print(f"heads: {error}", file=sys.stderr)
         return 1
