@@ -170,10 +170,9 @@ CI runs `.ci/run`, which installs what it needs, builds the sequencer and the dr
 runs `make test`, and then runs `signoff run` whole on `signoff/blocks.toml`,
 `signoff/core.toml`, `signoff/pulda.toml` and `signoff/crossed.toml` (the crossings of the
 specification's ranges that once failed a row), side by side, the three smaller ones at a
-lower priority. The last two clean-clone runs took 19 and 20.5 minutes on 8 cores (the first
-of them 120 CPU-minutes); the two before them, without the lower priority, took 26.5 and
-30.1 minutes (169 and 182 CPU-minutes), so part of the difference is the machine's load,
-not the priority.
+lower priority. The last two clean-clone runs, with the wake bench's four bursts at the
+five corners and the three crossings, took 21.4 and 20.2 minutes on 8 cores, each with exit
+status 0.
 
 The differential version with its 2:1 selector, the specification's later work, is not
 built yet; it stands in `signoff/pending`.
