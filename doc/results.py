@@ -76,6 +76,11 @@ def number(value):
     return f"{value:.4g}"
 
 
+def worst_of(row, found):
+    """(where, value) of the worst figure against the row's bar."""
+    return (max if "max" in row else min)(found, key=lambda item: item[1])
+
+
 def table_rows(config, runs):
     values = figures(runs, config)
     out = []
@@ -84,7 +89,7 @@ def table_rows(config, runs):
         if name not in values:
             raise ResultsError(f"{config}: no figure of {name} in the run")
         high = "max" in row
-        where, worst = (max if high else min)(values[name], key=lambda item: item[1])
+        where, worst = worst_of(row, values[name])
         limit = f"at most {number(row['max'])}" if high else f"at least {number(row['min'])}"
         limit += f" {row.get('unit', '')}".rstrip()
         met = worst <= row["max"] if high else worst >= row["min"]
@@ -194,8 +199,7 @@ def readme_table(runs):
                 numbers = [value for _, value in found]
                 typical.append(f"{readme_number(min(numbers))} to {readme_number(max(numbers))}")
                 continue
-            pick = max if "max" in specs[name] else min
-            where, value = pick(found, key=lambda item: item[1])
+            where, value = worst_of(specs[name], found)
             at_tt = [value for place, value in found if place.split()[0] == "tt"]
             if not at_tt:
                 raise ResultsError(f"pulda: no figure of {name} at tt")
