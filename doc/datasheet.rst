@@ -38,18 +38,22 @@ ready     output     high once the gain is settled, 1.2 V logic
 Operating conditions
 --------------------
 
-==================== ============================ =========================================
-Condition            Range                        Corners
-==================== ============================ =========================================
-vcc                  2.375 to 2.625 V             ss at 2.375 V, ff at 2.625 V, tt at 2.5 V
-vdd_core, vdd_seq    1.08 to 1.32 V               with vcc, 1.2 V at tt
-Temperature          0 to 100 C                   cold and hot at ss and ff, 27 C at tt
-Process              tt, ss, ff                   HBTs, resistors and capacitors at wcs
-                                                  with ss and at bcs with ff
+==================== ====================================== =========================================
+Condition            Range                                  Corners
+==================== ====================================== =========================================
+vcc                  2.375 to 2.625 V                       ss at 2.375 V, ff at 2.625 V, tt at 2.5 V
+vdd_core, vdd_seq    1.08 to 1.32 V                         with vcc, 1.2 V at tt
+Temperature          0 to 100 C                             cold and hot at ss and ff, 27 C at tt
+Process              tt, ss, ff                             HBTs, resistors and capacitors at wcs
+                                                            with ss and at bcs with ff
+Supply ramp          vcc from 0 V to full in 2 us or longer both supply orders
 Source               50 ohm behind 30 pF
 Load                 50 ohm returned to vcc
 Clock                250 MHz, 50 ps edges
-==================== ============================ =========================================
+==================== ====================================== =========================================
+
+A faster vcc ramp fails the 1.5 V collector-emitter limit: a ramp of 10 ns takes the
+cascode transistors above it.
 
 The crossings of these ranges that the locked corners tie together (slow devices with low
 resistors and capacitors, and the reverse) are run by ``signoff/crossed.toml``.
@@ -84,8 +88,11 @@ marked stretch gates nothing.
 The power-down current row counts vcc, vdd_core and vdd_seq with the clock running. The
 sequencer's flip-flops run in co-simulation and draw nothing there; their leakage from the
 routed sequencer's Liberty at the slow corner (1.08 V, 125 C) is 0.04 uA (``flow`` bench).
-Added to the worst power-down figure, 5.64 uA at ff_cold and 100 C, this estimate gives
-5.68 uA against the 10 uA limit.
+Added to the worst power-down figure, 5.627 uA at ff_cold and 100 C, this estimate gives
+5.67 uA against the 10 uA limit. The sequencer's kit cells are simulated from their
+schematic netlists, without wiring, with steps of up to 500 ps between clock edges. The
+clock gate's switching current, which makes most of the figure, therefore reads low, and so
+does the 5.67 uA estimate.
 
 Contact heads of the terminations
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -112,7 +112,7 @@ says what is still missing.
      - pd bench: vdd_seq draws about 3 uA (the gate and the inverters). The flip-flops
        run in co-simulation and draw no current there; their leakage from the routed
        sequencer's Liberty at the slow corner, 0.04 uA (flow bench), is added to the
-       worst power-down figure in the datasheet as an estimate (5.68 uA).
+       worst power-down figure in the datasheet as an estimate (5.67 uA).
    * - S4
      - Clamping vb opens the replica loop, so the bias cannot settle before release.
      - high

@@ -173,7 +173,8 @@ README_ROWS = (
     ("current 2 us after en falls, 100 C", ("sleep_current",), "uA", "at most 10 uA (project row)", "sleep"),
     ("highest HBT VCE (eye, power-down, wake)", ("vce_active", "vce_powerdown", "vce_wake"), "V",
      "at most 1.5 V", "eye, pd, wake"),
-    ("highest HBT VCE, both supply orders", ("vce_startup",), "V", "at most 1.5 V (project row)", "startup"),
+    ("highest HBT VCE, both supply orders, vcc ramped over 2 us", ("vce_startup",), "V",
+     "at most 1.5 V (project row)", "startup"),
     ("cell current after a supply ramp", ("startup",), "mA", "at least 10 mA", "startup"),
     ("bias loop undershoot after a load step", ("bias_loop_damping",), "%", "at most 20 %", "loop"),
 )

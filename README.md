@@ -87,7 +87,7 @@ it, with its 1,382 wiring capacitors.
 | power-down current at 100 C | 4.192 uA | 5.627 uA (ff_cold temp=100) | at most 10 uA | pd |
 | current 2 us after en falls, 100 C | 3.777 uA | 5.159 uA (ff_cold temp=100) | at most 10 uA (project row) | sleep |
 | highest HBT VCE (eye, power-down, wake) | 1.249 / 1.302 / 1.342 V | 1.393 / 1.367 / 1.398 V (ff_cold, ff_hot, ff_cold) | at most 1.5 V | eye, pd, wake |
-| highest HBT VCE, both supply orders | 1.154 V | 1.384 V (ff_hot) | at most 1.5 V (project row) | startup |
+| highest HBT VCE, both supply orders, vcc ramped over 2 us | 1.154 V | 1.384 V (ff_hot) | at most 1.5 V (project row) | startup |
 | cell current after a supply ramp | 18.12 mA | 14.66 mA (ss_cold) | at least 10 mA | startup |
 | bias loop undershoot after a load step | 10.41 % | 11.30 % (ff_cold) | at most 20 % | loop |
 <!-- end of the results table -->
@@ -97,7 +97,10 @@ the five corners, the noise and the model's figures, each with the run that made
 `make datasheet` redraws its plots and results table from a whole sign-off run. The power-down
 current counts vcc, vdd_core and vdd_seq with the clock running; the sequencer's flip-flops
 run in co-simulation and add nothing to it, and their leakage is given beside it as an
-estimate from the routed sequencer's Liberty.
+estimate from the routed sequencer's Liberty. The sequencer's kit cells are simulated from
+their schematic netlists, without wiring, with steps of up to 500 ps between clock edges
+(1 ns in the sleep bench). The clock gate's switching current, which makes most of the
+figure, therefore reads low in both power-down rows, and so does the datasheet's estimate.
 
 The other corners and the 20 mismatch samples run in CI (`signoff run`) and with
 `make corners` and `make mc`. Rows that are not met stand in `signoff/pending`. The design
