@@ -173,9 +173,9 @@ CI runs `.ci/run`, which installs what it needs, builds the sequencer and the dr
 runs `make test`, and then runs `signoff run` whole on `signoff/blocks.toml`,
 `signoff/core.toml`, `signoff/pulda.toml` and `signoff/crossed.toml` (the crossings of the
 specification's ranges that once failed a row), side by side, the three smaller ones at a
-lower priority. The last two clean-clone runs, with the wake bench's four bursts at the
-five corners and the three crossings, took 21.4 and 20.2 minutes on 8 cores, each with exit
-status 0.
+lower priority. The last three clean-clone runs, with the wake bench's four bursts at the
+five corners and the three crossings, took 21.4, 20.2 and 12.3 minutes on 8 cores, each
+with exit status 0.
 
 The differential version with its 2:1 selector, the specification's later work, is not
 built yet; it stands in `signoff/pending`.
