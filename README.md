@@ -173,7 +173,7 @@ CI runs `.ci/run`, which installs what it needs, builds the sequencer and the dr
 runs `make test`, and then runs `signoff run` whole on `signoff/blocks.toml`,
 `signoff/core.toml`, `signoff/pulda.toml` and `signoff/crossed.toml` (the crossings of the
 specification's ranges that once failed a row), side by side, the three smaller ones at a
-lower priority. The last three clean-clone runs, with the wake bench's four bursts at the
+lower priority. Three clean-clone runs, with the wake bench's four bursts at the
 five corners and the three crossings, took 21.4, 20.2 and 12.3 minutes on 8 cores, each
 with exit status 0.
 
